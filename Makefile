@@ -1,0 +1,32 @@
+# Baycif
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SIM_RUN := build/signoff/baycif.sim.tune/spec/tune/tt
+
+include mk/gmid.mk
+
+.PHONY: all sim test pytest signoff crossings clean
+
+all: gmid sim
+
+# tuned response at tt
+sim:
+	$(SIGNOFF) sim signoff/baycif.toml tune --corner tt
+	$(PYTHON) tools/plot_response.py $(SIM_RUN)/response.txt doc/response.png
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole
+signoff:
+	@set -e; for config in $(CONFIGS); do \
+	  echo "make: signoff run $$config"; \
+	  $(SIGNOFF) run $$config; \
+	done
+
+test: gmid pytest signoff
+
+clean:
+	rm -rf build

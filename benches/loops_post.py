@@ -1,0 +1,34 @@
+"""Baycif loop margins"""
+
+import os
+
+import measure
+
+
+def report(directory):
+    def path(name):
+        return os.path.join(directory, name)
+
+    for k in (1, 2, 3):
+
+        # take the lower of the differential and common-mode margins
+        margins = []
+        for mode in ("dm", "cm"):
+            margin, crossover = measure.loop_margin(
+                path(f"loops_int{k}_{mode}_v.txt"), path(f"loops_int{k}_{mode}_i.txt"),
+                receive=[f"v(g{k}p)", f"v(g{k}n)"], drive=[f"v(a{k}p)", f"v(a{k}n)"],
+                probe=[f"i(vint{k}p)", f"i(vint{k}n)"], mode=mode)
+            print(f"loops: internal loop {k} {mode}, {margin:.2f} deg at {crossover / 1e6:.4g} MHz", flush=True)
+            margins.append(margin)
+        measure.emit(f"pm_int{k}_deg", min(margins))
+
+        # single probe on the cmc wire
+        margin, crossover = measure.loop_margin(
+            path(f"loops_cm{k}_v.txt"), path(f"loops_cm{k}_i.txt"),
+            receive=[f"v(m{k}i)"], drive=[f"v(m{k}o)"], probe=[f"i(vcm{k})"])
+        print(f"loops: common-mode loop {k}, {margin:.2f} deg at {crossover / 1e6:.4g} MHz", flush=True)
+        measure.emit(f"pm_cm{k}_deg", margin)
+
+
+if __name__ == "__main__":
+    measure.main(report)

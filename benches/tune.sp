@@ -1,0 +1,61 @@
+Baycif tuning bench
+
+.include $ROOT/spice/baycif.spice
+
+* supply and control voltage
+vsupply supply 0 dc {vdd}
+rsupply supply vdd 1 noisy=0
+vvc vcset 0 dc 0.9
+rvc vcset vc 10k noisy=0
+
+* mixer
+imix inn inp dc 0 ac 1
+rmix inp inn 40k noisy=0
+cmix inp inn 0.5p
+cinp inp 0 1p
+cinn inn 0 1p
+
+* ADC input
+xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+xfilter vdd 0 inp inn outp outn vc baycif
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+
+* An unreachable target must still print its end, so that the row fails.
+set tune_report_end
+.include $ROOT/benches/tune.ctl
+
+* measure the tuned response
+let gain = db(v(outp) - v(outn))
+let gain_max = -1000
+let gain_min = -1000
+let gain_10m = -1000
+meas ac gain_max max gain from=1e3 to=1.92e6 > /dev/null
+meas ac gain_min min gain from=1e3 to=1.92e6 > /dev/null
+meas ac gain_10m find gain at=10e6 > /dev/null
+if gain_max = -1000 | gain_min = -1000 | gain_10m = -1000
+  echo "tune: a gain measure failed, run stopped"
+  quit 1
+end
+
+* response for the plot
+set wr_singlescale
+wrdata response.txt gain
+
+* report
+if tune_end = 0
+  echo "vc_v = $&tuned_vc"
+end
+let f3db_mhz = f3db / 1e6
+let ripple_db = gain_max - gain_min
+let atten_10m_db = gain[0] - gain_10m
+echo "f3db_mhz = $&f3db_mhz"
+echo "ripple_db = $&ripple_db"
+echo "atten_10m_db = $&atten_10m_db"
+.endc
+
+.end

@@ -1,0 +1,40 @@
+* Beta-multiplier bias
+
+.subckt bias vdd vss vc nbias pbias vcm
+* vc is unconnected here and only keeps the port list fixed.
+
+* Set the current with the 1:4 pair
+xcore_n1 core_n core_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcore_n2a core_p core_n degeneration vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcore_n2b core_p core_n degeneration vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcore_n2c core_p core_n degeneration vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcore_n2d core_p core_n degeneration vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdegeneration degeneration vss vss sky130_fd_pr__res_high_po_1p41 l=47
+
+* Mirror the core current
+xcore_p1 core_n core_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcore_p2 core_p core_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* Start the loop from zero current
+* The pull-up keeps the injector on until core_n turns the sense device on.
+xstart_pullup startup vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xstart_sense startup core_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstart_inject core_p startup vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Copy 5 uA into the NMOS unit
+xfeed_n nbias core_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xunit_n nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Copy 5 uA into the PMOS unit
+* LVT, because a long pfet_01v8 (VT near 1 V) leaves the integrating nodes too little room at ss_cold
+xfeed_p pbias core_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xunit_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Build the replica level from a copy input device at 15 uA
+* The drop keeps the copy tails 0.25 V above ground when the integrating nodes sit at vcm.
+xfeed_cm_a vcm core_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfeed_cm_b vcm core_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfeed_cm_c vcm core_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xreplica vcm vcm replica_source vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xreplica_drop replica_source vss vss sky130_fd_pr__res_high_po_1p41 l=66
+.ends bias

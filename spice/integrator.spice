@@ -1,0 +1,28 @@
+* Integrator core
+.subckt integrator vdd vss inp inn xp xn cmc nbias pbias ap an gp gn
+
+* input sense, weak inversion for gain at 5 uA
+xm1p ap inp vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1n an inn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* sense loads, one bias unit
+xm2p ap pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2n an pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* common gate into the integrating nodes
+* LVT and short so that its gate stays 0.25 V below the supply at ss_cold
+xm3p xp gp inp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm3n xn gn inn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* input sinks, five units from the CMFB output
+xm4p inp cmc vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm4n inn cmc vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* sources of the integrating nodes, five units
+xm5p xp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm5n xn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* compensation of the input loop
+xc1p ap vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xc1n an vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+.ends integrator
