@@ -44,8 +44,10 @@ xk33 vdd vss vc x3p x3n in3p in3n nbias pbias copy
 xk3o vdd vss vc x3p x3n outn outp nbias pbias copy
 
 * output load, centre tap on its own divider
+* The divider is 2 x 20 kOhm, so that a 2 uA imbalance of the output copy at ff_hot moves the output
+* common mode by 40 mV.
 xrl1 outp ct vss sky130_fd_pr__res_high_po w=0.35 l=5.48
 xrl2 ct outn vss sky130_fd_pr__res_high_po w=0.35 l=5.48
-xrd1 vdd ct vss sky130_fd_pr__res_high_po w=0.35 l=106.7
-xrd2 ct vss vss sky130_fd_pr__res_high_po w=0.35 l=106.7
+xrd1 vdd ct vss sky130_fd_pr__res_high_po w=0.35 l=20.55
+xrd2 ct vss vss sky130_fd_pr__res_high_po w=0.35 l=20.55
 .ends baycif_loops

@@ -21,14 +21,15 @@ xstart_pullup startup vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as
 xstart_sense startup core_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstart_inject core_p startup vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Copy 5 uA into the NMOS unit
+* Copy 5 uA into the NMOS unit, W = 8 um at L = 4 um, gm/ID 13 (tt table)
 xfeed_n nbias core_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xunit_n nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit_n nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Copy 5 uA into the PMOS unit
+* Copy 5 uA into the PMOS unit, W = 16 um at L = 4 um, gm/ID 8 (tt table)
+* The feed is an NMOS unit on nbias, so that the PMOS loads track the NMOS tails they face.
 * LVT, because a long pfet_01v8 (VT near 1 V) leaves the integrating nodes too little room at ss_cold
-xfeed_p pbias core_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xunit_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfeed_p pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Build the replica level from a copy input device at 15 uA
 * The drop keeps the copy tails 0.25 V above ground when the integrating nodes sit at vcm.

@@ -1,28 +1,31 @@
 * Integrator core
 .subckt integrator vdd vss inp inn xp xn cmc nbias pbias ap an gp gn
 
-* input sense, weak inversion for gain at 5 uA
+* input sense, 0.5 uA/um at L = 1 um, weak inversion past gm/ID 15 (tt table)
+* Its VGS of about 0.62 V sets the input level, between the copy pair's drain need and the
+* room left under the common-gate device's gate.
 xm1p ap inp vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm1n an inn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* sense loads, one bias unit
-xm2p ap pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2n an pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sense loads, one PMOS bias unit
+xm2p ap pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2n an pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* common gate into the integrating nodes
-* LVT and short so that its gate stays 0.25 V below the supply at ss_cold
+* common gate into the integrating nodes, 25 uA
+* 1.25 uA/um at L = 0.5 um, gm/ID above 15 and fT above 3 GHz. LVT and short, so that its gate stays
+* 0.25 V below the supply at ss_cold.
 xm3p xp gp inp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm3n xn gn inn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* input sinks, five units from the CMFB output
-xm4p inp cmc vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm4n inn cmc vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* input sinks, five units from the CMFB output, gm/ID 13
+xm4p inp cmc vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm4n inn cmc vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* sources of the integrating nodes, five units
-xm5p xp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm5n xn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* sources of the integrating nodes, five PMOS units, gm/ID 8
+xm5p xp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xm5n xn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* compensation of the input loop
+* compensation of the input loop, 0.5 pF
 xc1p ap vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xc1n an vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 .ends integrator
