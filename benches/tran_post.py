@@ -26,6 +26,8 @@ def report(directory):
     measure.emit("out_cm_v", common)
 
     # output common mode against its divider, half the supply
+    if "SIGNOFF_VDD" not in os.environ:
+        raise measure.MeasureError("SIGNOFF_VDD is not set, so the common mode has no reference")
     supply = float(os.environ["SIGNOFF_VDD"])
     measure.emit("out_cm_error_mv", (common - supply / 2) * 1e3)
 

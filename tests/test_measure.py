@@ -437,8 +437,9 @@ def write_zdc(path, value):
                                             "v(outn)": np.array([-value / 2 + 0j])})
 
 
-def test_tran_post_gains_and_common_mode(tmp_path):
+def test_tran_post_gains_and_common_mode(tmp_path, monkeypatch):
     print("tran post script, -0.5 dB and -48 dB over 6 kOhm")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     time = uneven_time(40e-6, 2e-9)
     time = time[time >= 35e-6]
     swing = 10e-6 * 6000
@@ -450,6 +451,18 @@ def test_tran_post_gains_and_common_mode(tmp_path):
     assert values["gain_500k_db"] == pytest.approx(-0.5, abs=0.01)
     assert values["gain_10m_db"] == pytest.approx(-48, abs=0.05)
     assert values["out_cm_v"] == pytest.approx(0.62, abs=1e-6)
+    assert values["out_cm_error_mv"] == pytest.approx(-280, abs=1e-3)
+
+
+def test_tran_post_common_mode_needs_the_supply(tmp_path, monkeypatch):
+    print("tran post script without SIGNOFF_VDD")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    time = uneven_time(40e-6, 2e-9)
+    time = time[time >= 35e-6]
+    write_outputs(tmp_path / "tran_out.txt", time, 0.06 * np.sin(2 * np.pi * 500e3 * time), 0.9)
+    write_zdc(tmp_path / "tran_zdc.txt", 6000)
+    with pytest.raises(MeasureError):
+        run_post(tran_post, tmp_path)
 
 
 def test_tran_post_fails_when_the_run_stopped_early(tmp_path):
