@@ -17,9 +17,11 @@ xm2n an pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32
 xm3p xp gp inp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm3n xn gn inn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* input sinks, five units from the CMFB output, gm/ID 13
-xm4p inp cmc vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm4n inn cmc vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* input sinks, 25 uA from the CMFB output diode at five times its width
+* 2.1 uA/um at L = 4 um is gm/ID 7 (tt table). The low gm/ID keeps their thermal noise down, which
+* dominates at integrator 2 because its errors are referred 2:1 to the input.
+xm4p inp cmc vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm4n inn cmc vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * sources of the integrating nodes, five PMOS units, gm/ID 8
 xm5p xp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
