@@ -50,4 +50,20 @@ xrl1 outp ct vss sky130_fd_pr__res_high_po w=0.35 l=5.48
 xrl2 ct outn vss sky130_fd_pr__res_high_po w=0.35 l=5.48
 xrd1 vdd ct vss sky130_fd_pr__res_high_po w=0.35 l=20.55
 xrd2 ct vss vss sky130_fd_pr__res_high_po w=0.35 l=20.55
+
+* estimated wire loads, removed once the layout is extracted
+cw1p inp vss 30f
+cw1n inn vss 30f
+cw2p in2p vss 30f
+cw2n in2n vss 30f
+cw3p in3p vss 30f
+cw3n in3n vss 30f
+cwx1p x1p vss 40f
+cwx1n x1n vss 40f
+cwx2p x2p vss 40f
+cwx2n x2n vss 40f
+cwx3p x3p vss 40f
+cwx3n x3n vss 40f
+cwop outp vss 20f
+cwon outn vss 20f
 .ends baycif_loops
