@@ -16,7 +16,8 @@ capacitance of the degenerated copy pair (L = 4 um, fT near 70 MHz), which forms
 source node. After the current sources were lengthened (below) the ripple reached 1.55 dB at tt.
 
 Fix: a MIM capacitor across each copy's degeneration (98 fF in a unit copy, 50 fF in a half copy)
-gives phase lead. The ripple became 1.30 dB at tt, 1.21 dB at ss_cold and 1.34 dB at ff_hot.
+gives phase lead. The ripple became 1.28 dB at tt, 1.20 dB at ss_cold and 1.32 dB at ff_hot
+(``signoff run``, schematic with estimated wire loads).
 
 Noise above 20 nA at tt
 -----------------------
@@ -63,13 +64,16 @@ Bias spread
 The beta-multiplier reference moves from -27% at ss_cold to +40% at ff_hot against tt, because a
 constant-gm current scales with temperature over resistance and both corners push the same way.
 Sizes, lengths and a 1:8 ratio were tried with the same spread. The tuning on ``vc`` absorbs it
-(tuned ``vc`` 0.92 V to 0.98 V over the corners), so the block was kept.
+(tuned ``vc`` 0.91 V to 0.96 V over the corners), so the block was kept.
 
 Open: full-scale headroom near the band edge
 --------------------------------------------
 
-At 20 uA peak and 1.8 MHz (``fullscale``, schematic) the least margin beyond VDSAT is -717 mV at
-ss_cold, -12 mV at tt and below zero at ff_hot. Integrator 3's integrating nodes swing about
-0.25 V per side, and the class-A copies with 15 uA tails and the common-gate devices leave the
-saturation region. This row stays open in ``signoff/pending``. Raising the copy bias or the
+At 20 uA peak and 1.8 MHz (``fullscale``, schematic) the least margin beyond VDSAT is -711 mV at
+ss_cold, -11 mV at tt and -45 mV at ff_hot. In a run of the sizing before the sink change, with each
+margin printed, integrator 3's
+common-gate devices were 0.55 V to 0.63 V short of saturation at ss_cold and the copy tails 37 mV
+short, while at tt the tails sat at their VDSAT. The class-A copies (15 uA tails) and the 0.3 V
+between input and integrating node leave no room for the swing of integrator 3 near the band
+edge. This row stays open in ``signoff/pending``. Raising the copy bias or the
 integrating capacitance with the copy gm, or class-AB copies, are the candidates.
