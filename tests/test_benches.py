@@ -1,0 +1,73 @@
+"""Checks of the tuning search and the start-up measurement"""
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def run_tune_case(tmp_path, gain, report_end):
+    """Run the single-pole case through benches/tune.ctl and return exit code and figures."""
+    deck = (CASES / "tune_single_pole.sp").read_text()
+    deck = deck.replace("TUNE_CTL", str(ROOT / "benches" / "tune.ctl"))
+    deck = deck.replace("REPORT_END", "set tune_report_end" if report_end else "")
+    deck = deck.replace(".param gain=10m", f".param gain={gain}")
+    path = tmp_path / "case.sp"
+    path.write_text(deck)
+    print(f"tune case: gain {gain}, report_end {report_end}")
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    figures = {name: float(value) for name, value in
+               re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", result.stdout, re.M)}
+    return result.returncode, figures
+
+
+@pytest.mark.parametrize("gain", [10e-3, 20e-3])
+def test_search_finds_the_known_control_voltage(tmp_path, gain):
+    code, figures = run_tune_case(tmp_path, gain, report_end=False)
+    expected = 2 * math.pi * 1e-9 * 2.1e6 / gain
+    assert code == 0
+    assert figures["found_vc"] == pytest.approx(expected, rel=5e-3)
+    assert figures["found_f3db"] == pytest.approx(2.1e6, rel=1e-3)
+
+
+def test_search_stops_when_the_target_is_out_of_reach(tmp_path):
+    code, figures = run_tune_case(tmp_path, 1e-3, report_end=False)
+    assert code != 0
+    assert "found_vc" not in figures
+
+
+@pytest.mark.parametrize("gain, end", [(1e-3, 1.8), (0.2, 0.2)])
+def test_search_reports_the_end_it_reached(tmp_path, gain, end):
+    code, figures = run_tune_case(tmp_path, gain, report_end=True)
+    assert code == 0
+    assert figures["vc_v"] == pytest.approx(end)
+
+
+def test_startup_reads_a_dead_start_as_never(tmp_path):
+    """With the start-up injector removed from a copy, the start-up testbench must print 1000 us."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not installed, so the start-up case cannot run")
+    for folder in ("spice", "benches", "signoff"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    patch = CASES / "startup_dead_bias.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True)
+    print("startup case: bias without its start-up injector, tt")
+    result = subprocess.run(["signoff", "sim", "signoff/baycif.toml", "startup", "--corner", "tt"],
+                            cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    print(result.stdout)
+    match = re.search(r"settle_us=([-+0-9.eE]+)", result.stdout)
+    assert match, "the start-up testbench printed no settle_us"
+    assert float(match.group(1)) == 1000
+
+
+def test_search_fails_without_a_minus_3_db_point(tmp_path):
+    """At gain 1 S/V the pole lies above the 100 MHz sweep at vc = 1.8 V, which must void the run."""
+    code, figures = run_tune_case(tmp_path, 1.0, report_end=True)
+    assert code != 0
+    assert "vc_v" not in figures
