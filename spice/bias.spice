@@ -4,6 +4,7 @@
 * vc is unconnected here and only keeps the port list fixed.
 
 * Set the current with the 1:4 pair
+* 0.5 uA/um at L = 2 um is gm/ID 17.6 (tt table), so gm of the pair tracks 1/R of the resistor.
 xcore_n1 core_n core_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcore_n2a core_p core_n degeneration vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcore_n2b core_p core_n degeneration vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -11,11 +12,12 @@ xcore_n2c core_p core_n degeneration vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9
 xcore_n2d core_p core_n degeneration vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdegeneration degeneration vss vss sky130_fd_pr__res_high_po_1p41 l=47
 
-* Mirror the core current
+* Mirror the core current, 1 uA/um at L = 2 um, gm/ID 7.9 and VSG 1.25 V (tt table)
 xcore_p1 core_n core_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcore_p2 core_p core_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Start the loop from zero current
+* The long, narrow pull-up conducts under 1 uA, so it costs little once the loop runs.
 * The pull-up keeps the injector on until core_n turns the sense device on.
 xstart_pullup startup vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xstart_sense startup core_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
