@@ -1,23 +1,14 @@
 Baycif loop stability bench
 
 .include $ROOT/spice/baycif.spice
+.include $ROOT/benches/surroundings.spice
 
 * supply and control voltage
 vsupply supply 0 dc {vdd}
-rsupply supply vdd 1 noisy=0
 vvc vcset 0 dc 0.9
-rvc vcset vc 10k noisy=0
 
 * mixer
 imix inn inp dc 0 ac 1
-rmix inp inn 40k noisy=0
-cmix inp inn 0.5p
-cinp inp 0 1p
-cinn inn 0 1p
-
-* ADC input
-xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 xfilter vdd 0 inp inn outp outn vc
 + a1p a1n g1p g1n m1o m1i a2p a2n g2p g2n m2o m2i a3p a3n g3p g3n m3o m3i baycif_loops

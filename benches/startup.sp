@@ -1,24 +1,15 @@
 Baycif start-up testbench
 
 .include $ROOT/spice/baycif.spice
+.include $ROOT/benches/surroundings.spice
 .param ramp=10u
 
 * supply, ramped from 0 V in the transient
 vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-rsupply supply vdd 1 noisy=0
 vvc vcset 0 dc 0.9
-rvc vcset vc 10k noisy=0
 
 * mixer
 imix inn inp dc 0 ac 1
-rmix inp inn 40k noisy=0
-cmix inp inn 0.5p
-cinp inp 0 1p
-cinn inn 0 1p
-
-* ADC input
-xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 xfilter vdd 0 inp inn outp outn vc baycif
 
