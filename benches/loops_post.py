@@ -9,6 +9,7 @@ def report(directory):
     def path(name):
         return os.path.join(directory, name)
 
+    margins_all = []
     for k in (1, 2, 3):
 
         # take the lower of the differential and common-mode margins
@@ -21,6 +22,7 @@ def report(directory):
             print(f"loops: internal loop {k} {mode}, {margin:.2f} deg at {crossover / 1e6:.4g} MHz", flush=True)
             margins.append(margin)
         measure.emit(f"pm_int{k}_deg", min(margins))
+        margins_all.extend(margins)
 
         # single probe on the cmc wire
         margin, crossover = measure.loop_margin(
@@ -28,6 +30,10 @@ def report(directory):
             receive=[f"v(m{k}i)"], drive=[f"v(m{k}o)"], probe=[f"i(vcm{k})"])
         print(f"loops: common-mode loop {k}, {margin:.2f} deg at {crossover / 1e6:.4g} MHz", flush=True)
         measure.emit(f"pm_cm{k}_deg", margin)
+        margins_all.append(margin)
+
+    # least margin of every loop, for the runs at the ends of vc
+    measure.emit("pm_least_deg", min(margins_all))
 
 
 if __name__ == "__main__":

@@ -316,6 +316,18 @@ def test_loops_post_reports_the_lower_drive(tmp_path, lower):
         assert expected[(k, lower)] < expected[(k, other)] - 5
         assert values[f"pm_int{k}_deg"] == pytest.approx(expected[(k, lower)], abs=0.3)
         assert values[f"pm_cm{k}_deg"] == pytest.approx(expected[(k, "cmfb")], abs=0.3)
+    assert values["pm_least_deg"] == pytest.approx(min(expected.values()), abs=0.3)
+
+
+@pytest.mark.parametrize("worst", [(1, "dm"), (3, "cmfb")])
+def test_loops_post_least_margin_in_either_place(tmp_path, worst):
+    print(f"loops post script with the least margin at {worst}")
+    poles = {(k, mode): 1e9 for k in (1, 2, 3) for mode in ("dm", "cm", "cmfb")}
+    poles[worst] = 5e7
+    expected = write_loops_folder(tmp_path, poles)
+    values = run_post(loops_post, tmp_path)
+    assert expected[worst] < min(value for key, value in expected.items() if key != worst) - 5
+    assert values["pm_least_deg"] == pytest.approx(expected[worst], abs=0.3)
 
 
 def test_loops_post_fails_on_missing_run(tmp_path):

@@ -1,0 +1,39 @@
+* Loop testbench circuit
+
+.include $ROOT/spice/baycif.spice
+.include $ROOT/benches/surroundings.spice
+
+* supply and control voltage
+vsupply supply 0 dc {vdd}
+vvc vcset 0 dc 0.9
+
+* mixer
+imix inn inp dc 0 ac 1
+
+xfilter vdd 0 inp inn outp outn vc
++ a1p a1n g1p g1n m1o m1i a2p a2n g2p g2n m2o m2i a3p a3n g3p g3n m3o m3i baycif_loops
+
+* Every probe source has its + node on the receiving side (gate or cmc input),
+* and every injection source drives the amplifier side.
+
+* internal-loop probes, matched in both halves
+vint1p g1p a1p dc 0 ac 0
+vint1n g1n a1n dc 0 ac 0
+iint1p 0 a1p dc 0 ac 0
+iint1n 0 a1n dc 0 ac 0
+vint2p g2p a2p dc 0 ac 0
+vint2n g2n a2n dc 0 ac 0
+iint2p 0 a2p dc 0 ac 0
+iint2n 0 a2n dc 0 ac 0
+vint3p g3p a3p dc 0 ac 0
+vint3n g3n a3n dc 0 ac 0
+iint3p 0 a3p dc 0 ac 0
+iint3n 0 a3n dc 0 ac 0
+
+* CMFB probes
+vcm1 m1i m1o dc 0 ac 0
+icm1 0 m1o dc 0 ac 0
+vcm2 m2i m2o dc 0 ac 0
+icm2 0 m2o dc 0 ac 0
+vcm3 m3i m3o dc 0 ac 0
+icm3 0 m3o dc 0 ac 0

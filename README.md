@@ -87,12 +87,13 @@ Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and 
 | 10 MHz tone, two-tone transient | at most -35 dB | -48.6 dB | -49.2 dB | -48.5 dB |
 | 20 uA peak at 500 kHz | -1.5 dB to 0.5 dB | -0.67 dB | | |
 | THD at 14 uA peak, 500 kHz (stretch) | at most -40 dB | -45.4 dB | | |
+| least loop margin at vc = 0.5 V and 1.4 V | at least 45 deg | 60, 60 | LOW_SS | LOW_FF |
 | output common mode against vdd/2 | within 50 mV | 20 mV | 13 mV | 29 mV |
 | common mode from either rail, settled | at most 20 us | 4.3 us | 5.1 us | 4.0 us |
 | 10 uA common-mode pulse, recovery | at most 5 us | 0.11 us | 0.14 us | 0.12 us |
 | headroom at 20 uA peak, 1.8 MHz | at least 50 mV | -11 mV | -711 mV | -45 mV |
 
-The last four rows are the project's own, from its design review (doc/design_review.rst). The
+The last six rows are the project's own, from its design review (doc/design_review.rst). The
 full-scale headroom row is unmet and stays open. The extracted integrator, the model and the other
 parts not built yet are listed in `signoff/pending`, and the design failures met so far are in
 doc/failures.rst.
@@ -122,7 +123,7 @@ signed off. While items stand in `signoff/pending`, the last line reads SIGNOFF 
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit for each block, and the top level |
-| benches/ | ngspice testbenches, the shared tuning search (`tune.ctl`) and the post scripts with their measurement code (`measure.py`) |
+| benches/ | ngspice testbenches, their shared surroundings, the shared tuning search (`tune.ctl`) and loop breaking (`loops.ctl`), and the post scripts with their measurement code (`measure.py`) |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tools/ | gm/ID table builder and the response plot |
 | tests/ | pytest for the measurement code and the tables, test inputs in tests/cases/, the planted fault in tests/faults/ |
