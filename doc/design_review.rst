@@ -43,7 +43,8 @@ Findings on the first plan
      - Matched probes in both halves, driven differentially and in common mode. The row takes
        the lower margin, and a loop with no crossover is an error.
      - ``loops`` bench, rows ``pm_int1`` to ``pm_int3`` and ``pm_cmfb1`` to ``pm_cmfb3``, every
-       corner.
+       corner, and ``loops_low`` and ``loops_high`` at vc = 0.5 V and 1.4 V (rows
+       ``pm_least_vc_low`` and ``pm_least_vc_high``).
    * - DR-4
      - A bias judged against its own final value passes a dead start.
      - serious

@@ -87,7 +87,7 @@ Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and 
 | 10 MHz tone, two-tone transient | at most -35 dB | -48.6 dB | -49.2 dB | -48.5 dB |
 | 20 uA peak at 500 kHz | -1.5 dB to 0.5 dB | -0.67 dB | | |
 | THD at 14 uA peak, 500 kHz (stretch) | at most -40 dB | -45.4 dB | | |
-| least loop margin at vc = 0.5 V and 1.4 V | at least 45 deg | 60, 60 | LOW_SS | LOW_FF |
+| least loop margin at vc = 0.5 V and 1.4 V | at least 45 deg | 60, 60 | 62, 62 | 60, 59 |
 | output common mode against vdd/2 | within 50 mV | 20 mV | 13 mV | 29 mV |
 | common mode from either rail, settled | at most 20 us | 4.3 us | 5.1 us | 4.0 us |
 | 10 uA common-mode pulse, recovery | at most 5 us | 0.11 us | 0.14 us | 0.12 us |
