@@ -34,9 +34,11 @@ foreach name ref_bias ref_cm1 ref_cm2 ref_cm3 ref_supply
 end
 let never = 1000
 let window = 0.02
-let design_bias = 0.055
 let settle_worst = 0
 let power_mw = 0
+
+* The core resistor carries about 5 uA into 11 kOhm, 55 mV at tt.
+let design_bias = 0.055
 if ref_bias < 0.5*design_bias | ref_bias > 2*design_bias
   echo "startup: the operating point has the bias off ($&ref_bias V across its resistor), run stopped"
   quit 1
