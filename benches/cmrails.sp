@@ -2,7 +2,7 @@ Baycif common-mode recovery testbench
 
 .include $ROOT/spice/baycif.spice
 .include $ROOT/benches/surroundings.spice
-.param start=0 step=0
+.param start=0 step=10u
 
 * supply and control voltage
 vsupply supply 0 dc {vdd}
@@ -35,7 +35,6 @@ let rails_worst = 0
 let pulse_worst = 0
 foreach rail 0 1
   alterparam start = $rail
-  alterparam step = 10u
   reset
   tran 10n 45u uic
   let points = length(time)
@@ -48,7 +47,7 @@ foreach rail 0 1
   let outside = (abs(cm1 - end1) gt window) + (abs(cm2 - end2) gt window) + (abs(cm3 - end3) gt window)
   let stray = (abs(end1) gt offset) + (abs(end2) gt offset) + (abs(end3) gt offset)
 
-  * power-up part, before the step at 30 us
+  * power-up part, before the pulse at 30 us
   let before = (time lt 30e-6)
   let last = vecmax((outside gt 0)*before*vector(points))
   let settle = never

@@ -49,17 +49,12 @@ foreach side p n
       let worst = margin
     end
   end
+
+  * copy tails, and pair drains on the next input (integrator 2 for xk11, 1 for xk21a, 3 for xk33)
   let margin = vecmin(v(xfilter.xloops.xk11.s$side)) - sat_tail
   let margin = min(margin, vecmin(v(xfilter.xloops.xk21a.s$side)) - sat_tail)
   let margin = min(margin, vecmin(v(xfilter.xloops.xk33.s$side)) - sat_tail)
-  if margin < worst
-    let worst = margin
-  end
-end
-
-* pair drains sit on the next input: integrator 2 for xk11, integrator 1 for xk21a, integrator 3 for xk33
-foreach side p n
-  let margin = vecmin(v(xfilter.xloops.in2$side) - v(xfilter.xloops.xk11.s$side)) - sat_pair
+  let margin = min(margin, vecmin(v(xfilter.xloops.in2$side) - v(xfilter.xloops.xk11.s$side)) - sat_pair)
   let margin = min(margin, vecmin(v(in$side) - v(xfilter.xloops.xk21a.s$side)) - sat_pair)
   let margin = min(margin, vecmin(v(xfilter.xloops.in3$side) - v(xfilter.xloops.xk33.s$side)) - sat_pair)
   if margin < worst
