@@ -15,14 +15,14 @@ istepn inn 0 dc 0 pwl(0 0 30u 0 30.01u {step} 32u {step} 32.01u 0)
 
 xfilter vdd 0 inp inn outp outn vc baycif
 
-* every integrating node starts at one rail
-.ic v(xfilter.xloops.x1p)={start*vdd} v(xfilter.xloops.x1n)={start*vdd}
-.ic v(xfilter.xloops.x2p)={start*vdd} v(xfilter.xloops.x2n)={start*vdd}
-.ic v(xfilter.xloops.x3p)={start*vdd} v(xfilter.xloops.x3n)={start*vdd}
+* every integrating node starts at one rail, integrator 1's are the inputs
+.ic v(inp)={start*vdd} v(inn)={start*vdd}
+.ic v(xfilter.x2p)={start*vdd} v(xfilter.x2n)={start*vdd}
+.ic v(xfilter.x3p)={start*vdd} v(xfilter.x3n)={start*vdd}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xfilter.xloops.vcm) v(xfilter.xloops.x1p) v(xfilter.xloops.x1n) v(xfilter.xloops.x2p) v(xfilter.xloops.x2n) v(xfilter.xloops.x3p) v(xfilter.xloops.x3n)
+save v(outp) v(outn) v(xfilter.xloops.vcm) v(inp) v(inn) v(xfilter.x2p) v(xfilter.x2n) v(xfilter.x3p) v(xfilter.x3n)
 .include $ROOT/benches/tune.ctl
 
 * A run settles when the common mode of every integrator is within 10 mV of its level at the end
@@ -38,9 +38,9 @@ foreach rail 0 1
   reset
   tran 10n 45u uic
   let points = length(time)
-  let cm1 = (v(xfilter.xloops.x1p) + v(xfilter.xloops.x1n))/2 - v(xfilter.xloops.vcm)
-  let cm2 = (v(xfilter.xloops.x2p) + v(xfilter.xloops.x2n))/2 - v(xfilter.xloops.vcm)
-  let cm3 = (v(xfilter.xloops.x3p) + v(xfilter.xloops.x3n))/2 - v(xfilter.xloops.vcm)
+  let cm1 = (v(inp) + v(inn))/2 - v(xfilter.xloops.vcm)
+  let cm2 = (v(xfilter.x2p) + v(xfilter.x2n))/2 - v(xfilter.xloops.vcm)
+  let cm3 = (v(xfilter.x3p) + v(xfilter.x3n))/2 - v(xfilter.xloops.vcm)
   meas tran end1 avg cm1 from=43u to=45u > /dev/null
   meas tran end2 avg cm2 from=43u to=45u > /dev/null
   meas tran end3 avg cm3 from=43u to=45u > /dev/null

@@ -2,7 +2,7 @@
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-+ v(g1p) v(g1n) v(a1p) v(a1n) i(vint1p) i(vint1n)
++ v(g1p) v(g1n) v(inp) v(inn) i(vint1p) i(vint1n)
 + v(g2p) v(g2n) v(a2p) v(a2n) i(vint2p) i(vint2n)
 + v(g3p) v(g3n) v(a3p) v(a3n) i(vint3p) i(vint3n)
 + v(m1i) v(m1o) i(vcm1) v(m2i) v(m2o) i(vcm2) v(m3i) v(m3o) i(vcm3)
@@ -25,7 +25,11 @@ foreach k 1 2 3
     alter vint{$k}p acmag=1
     alter vint{$k}n acmag=1
     ac dec 50 1k 10g
-    wrdata loops_int{$k}_{$mode}_v.txt v(g{$k}p) v(g{$k}n) v(a{$k}p) v(a{$k}n)
+    if $k = 1
+      wrdata loops_int{$k}_{$mode}_v.txt v(g{$k}p) v(g{$k}n) v(inp) v(inn)
+    else
+      wrdata loops_int{$k}_{$mode}_v.txt v(g{$k}p) v(g{$k}n) v(a{$k}p) v(a{$k}n)
+    end
     alter vint{$k}p acmag=0
     alter vint{$k}n acmag=0
 

@@ -11,16 +11,17 @@ vvc vcset 0 dc 0.9
 imix inn inp dc 0 ac 1
 
 xfilter vdd 0 inp inn outp outn vc
-+ a1p a1n g1p g1n m1o m1i a2p a2n g2p g2n m2o m2i a3p a3n g3p g3n m3o m3i baycif_loops
++ g1p g1n m1o m1i a2p a2n g2p g2n m2o m2i a3p a3n g3p g3n m3o m3i baycif_loops
 
 * Every probe source has its + node on the receiving side (gate or cmc input),
 * and every injection source drives the amplifier side.
 
 * internal-loop probes, matched in both halves
-vint1p g1p a1p dc 0 ac 0
-vint1n g1n a1n dc 0 ac 0
-iint1p 0 a1p dc 0 ac 0
-iint1n 0 a1n dc 0 ac 0
+* The integrating nodes of integrator 1 are the filter inputs.
+vint1p g1p inp dc 0 ac 0
+vint1n g1n inn dc 0 ac 0
+iint1p 0 inp dc 0 ac 0
+iint1n 0 inn dc 0 ac 0
 vint2p g2p a2p dc 0 ac 0
 vint2n g2n a2n dc 0 ac 0
 iint2p 0 a2p dc 0 ac 0

@@ -11,13 +11,15 @@ def report(directory):
 
     margins_all = []
     for k in (1, 2, 3):
+        # integrator 1's integrating nodes are the filter inputs
+        drive = ["v(inp)", "v(inn)"] if k == 1 else [f"v(a{k}p)", f"v(a{k}n)"]
 
         # take the lower of the differential and common-mode margins
         margins = []
         for mode in ("dm", "cm"):
             margin, crossover = measure.loop_margin(
                 path(f"loops_int{k}_{mode}_v.txt"), path(f"loops_int{k}_{mode}_i.txt"),
-                receive=[f"v(g{k}p)", f"v(g{k}n)"], drive=[f"v(a{k}p)", f"v(a{k}n)"],
+                receive=[f"v(g{k}p)", f"v(g{k}n)"], drive=drive,
                 probe=[f"i(vint{k}p)", f"i(vint{k}n)"], mode=mode)
             print(f"loops: internal loop {k} {mode}, {margin:.2f} deg at {crossover / 1e6:.4g} MHz", flush=True)
             margins.append(margin)

@@ -5,7 +5,7 @@ rsupply supply vdd 1 noisy=0
 rvc vcset vc 10k noisy=0
 
 * mixer output impedance
-rmix inp inn 40k noisy=0
+rmix inp inn 400k noisy=0
 cmix inp inn 0.5p
 cinp inp 0 1p
 cinn inn 0 1p

@@ -31,13 +31,11 @@ xunit_n nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=1
 * The feed is an NMOS unit on nbias, so that the PMOS loads track the NMOS tails they face.
 * LVT, because a long pfet_01v8 (VT near 1 V) leaves the integrating nodes too little room at ss_cold
 xfeed_p pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xunit_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xunit_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* Build the replica level from a copy input device at 15 uA
-* The drop keeps the copy tails 0.25 V above ground when the integrating nodes sit at vcm.
-xfeed_cm_a vcm core_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xfeed_cm_b vcm core_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xfeed_cm_c vcm core_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xreplica vcm vcm replica_source vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xreplica_drop replica_source vss vss sky130_fd_pr__res_high_po_1p41 l=66
+* replica of a core branch
+xrep_p vcm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.6 as=3.6 pd=25.6 ps=25.6
+xrep_n vcm vcm rep_s vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrep_t rep_s vc vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep_r rep_s vss vss sky130_fd_pr__res_high_po w=0.35 l=32
 .ends bias

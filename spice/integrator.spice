@@ -1,33 +1,41 @@
 * Integrator core
-.subckt integrator vdd vss inp inn xp xn cmc nbias pbias ap an gp gn
+.subckt integrator vdd vss vc xp xn gp gn cmc pbias cp
 
-* input sense, 0.5 uA/um at L = 1 um, weak inversion past gm/ID 15 (tt table)
-* Its VGS of about 0.62 V sets the input level, between the copy pair's drain need and the
-* room left under the common-gate device's gate.
-xm1p ap inp vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm1n an inn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* input branches, diode-connected on the integrating nodes, half a unit branch
+* 1.25 uA/um at L = 4 um is gm/ID 10 (tt table), with the 40 um2 gate of the integrating nodes
+xm1p xp gp s1p vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1n xn gn s1n vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xt1p s1p vc vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1n s1n vc vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1p s1p vss vss sky130_fd_pr__res_high_po w=0.35 l=32
+xr1n s1n vss vss sky130_fd_pr__res_high_po w=0.35 l=32
 
-* sense loads, one PMOS bias unit
-xm2p ap pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2n an pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* cross-coupled branches, gates on the other half, cancel the input branches' conductance
+xm2p xp gn s2p vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2n xn gp s2n vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xt2p s2p vc vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt2n s2n vc vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr2p s2p vss vss sky130_fd_pr__res_high_po w=0.35 l=32
+xr2n s2n vss vss sky130_fd_pr__res_high_po w=0.35 l=32
 
-* common gate into the integrating nodes, 25 uA
-* 1.25 uA/um at L = 0.5 um, gm/ID above 15 and fT above 3 GHz. LVT and short, so that its gate stays
-* 0.25 V below the supply at ss_cold.
-xm3p xp gp inp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm3n xn gn inn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* sources of both branches, 15 uA each at gm/ID 5 (tt table)
+xm3p xp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm4p xp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm3n xn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm4n xn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* input sinks, 25 uA from the CMFB output diode at five times its width
-* 2.1 uA/um at L = 4 um is gm/ID 7 (tt table). The low gm/ID keeps their thermal noise down, which
-* dominates at integrator 2 because its errors are referred 2:1 to the input.
-xm4p inp cmc vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm4n inn cmc vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* common-mode trim sinks, copies of the CMFB output diode
+xm5p xp cmc vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.7 as=0.7 pd=5.38 ps=5.38
+xm5n xn cmc vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.7 as=0.7 pd=5.38 ps=5.38
 
-* sources of the integrating nodes, five PMOS units, gm/ID 8
-xm5p xp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm5n xn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-
-* compensation of the input loop, 0.5 pF
-xc1p ap vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xc1n an vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* replica pair for the copies' sources, half a unit branch each
+* Its drains sum both halves into the PMOS diode, so a copy's source follows the common mode of
+* the nodes and the copy passes only their difference.
+xm6p cp xp s6p vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm6n cp xn s6n vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xt6p s6p vc vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt6n s6n vc vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr6p s6p vss vss sky130_fd_pr__res_high_po w=0.35 l=32
+xr6n s6n vss vss sky130_fd_pr__res_high_po w=0.35 l=32
+xm7 cp cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 .ends integrator
