@@ -7,7 +7,7 @@ SIM_RUN := build/signoff/baycif.sim.tune/spec/tune/tt
 
 include mk/gmid.mk
 
-.PHONY: all sim test pytest signoff crossings clean
+.PHONY: all sim test pytest signoff crossings offset-corners clean
 
 all: gmid sim
 
@@ -27,6 +27,13 @@ signoff:
 	done
 
 test: gmid pytest signoff
+
+# crossings of the ranges and the offset at the slow and fast corners, outside CI
+crossings:
+	$(PYTHON) tools/crossings.py --signoff $(SIGNOFF)
+
+offset-corners:
+	$(PYTHON) tools/offset_corners.py --signoff $(SIGNOFF)
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-Baycif full-scale headroom testbench
+Baycif full-scale testbench
 
 .include $ROOT/spice/baycif.spice
 .include $ROOT/benches/surroundings.spice
@@ -7,63 +7,67 @@ Baycif full-scale headroom testbench
 vsupply supply 0 dc {vdd}
 vvc vcset 0 dc 0.9
 
-* mixer, full scale near the band edge where the states peak
+* mixer, 20 uA peak, its tone set before each transient
 imix inn inp dc 0 ac 1 sin(0 20u 1.8meg)
 
 xfilter vdd 0 inp inn outp outn vc baycif
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vdd) v(inp) v(inn) v(xfilter.xloops.in2p) v(xfilter.xloops.in2n) v(xfilter.xloops.in3p) v(xfilter.xloops.in3n)
-+ v(xfilter.xloops.x1p) v(xfilter.xloops.x1n) v(xfilter.xloops.x2p) v(xfilter.xloops.x2n) v(xfilter.xloops.x3p) v(xfilter.xloops.x3n)
-+ v(xfilter.xloops.xk11.sp) v(xfilter.xloops.xk11.sn) v(xfilter.xloops.xk21a.sp) v(xfilter.xloops.xk21a.sn) v(xfilter.xloops.xk33.sp) v(xfilter.xloops.xk33.sn)
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
 .include $ROOT/benches/tune.ctl
 
-* saturation voltages at the operating point
+* list the devices of every integrator
+* Each device's own VDSAT is saved as a vector, so the post script judges it through the transient
+* and not at the operating point. The braces end each variable name, which would otherwise run on
+* through the dots.
+set fs_vectors = ( v(vc) v(outp) v(outn) )
+foreach stage xint1 xint2 xint3
+  foreach device xm1p xm1n xm2p xm2n xm5p xm5n xm6p xm6n
+    set fs_vectors = ( $fs_vectors @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__nfet_01v8[id] @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__nfet_01v8[vdsat] )
+  end
+  foreach device xm3p xm4p xm3n xm4n xm7
+    set fs_vectors = ( $fs_vectors @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat] )
+  end
+  foreach device xt1p xt1n xt2p xt2n xt6p xt6n
+    set fs_vectors = ( $fs_vectors @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vth] )
+  end
+end
+
+* list the devices of every copy, unit and half
+foreach stage xk11 xk21a xk21b xk12 xk32 xk23a xk23b xk33 xk3o
+  foreach device xm1 xm2
+    set fs_vectors = ( $fs_vectors @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__nfet_01v8[id] @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__nfet_01v8[vdsat] )
+  end
+  foreach device xm5 xm6
+    set fs_vectors = ( $fs_vectors @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat] )
+  end
+  foreach device xm3 xm4
+    set fs_vectors = ( $fs_vectors @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vth] )
+  end
+end
+save $fs_vectors
+
+* read the bias of every device at the tuned vc
+echo "fullscale: tuned at vc $&tuned_vc V, reading the operating point"
 op
-let sat_cg = @m.xfilter.xloops.xint1.xm3p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let sat_source = @m.xfilter.xloops.xint1.xm5p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let sat_pair = @m.xfilter.xloops.xk11.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_tail = @m.xfilter.xloops.xk11.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-set op_plot = $curplot
-setplot const
-foreach name sat_cg sat_source sat_pair sat_tail
-  let $name = abs({$op_plot}.$name)
+wrdata fullscale_op.txt $fs_vectors
+
+* run each tone ten periods to settle, then two to read
+* The maximum step gives the fifth harmonic 40 points a period. The run is stretched by two steps
+* at each end of the window because $& prints six digits.
+foreach tone 1800 1920 2200
+  let fs_freq = $tone * 1e3
+  let fs_step = 1 / (200 * fs_freq)
+  let fs_start = 10 / fs_freq - 2 * fs_step
+  let fs_stop = 12 / fs_freq + 2 * fs_step
+  alter @imix[sin] = [ 0 20u $&fs_freq ]
+  echo "fullscale: running $tone kHz"
+  tran $&fs_step $&fs_stop $&fs_start $&fs_step
+  wrdata fullscale_{$tone}k.txt $fs_vectors
 end
-echo "fullscale: VDSAT common gate $&sat_cg, source $&sat_source, pair $&sat_pair, tail $&sat_tail V"
-
-* two periods after ten of settling
-tran 5n 7.78u 6.67u 5n
-let worst = 10
-foreach side p n
-  foreach stage 1 2 3
-    if $stage = 1
-      let input = v(in$side)
-    else
-      let input = v(xfilter.xloops.in$stage$side)
-    end
-    let node = v(xfilter.xloops.x$stage$side)
-    let margin = vecmin(node - input) - sat_cg
-    let margin = min(margin, vecmin(v(vdd) - node) - sat_source)
-    if margin < worst
-      let worst = margin
-    end
-  end
-
-  * copy tails, and pair drains on the next input (integrator 2 for xk11, 1 for xk21a, 3 for xk33)
-  let margin = vecmin(v(xfilter.xloops.xk11.s$side)) - sat_tail
-  let margin = min(margin, vecmin(v(xfilter.xloops.xk21a.s$side)) - sat_tail)
-  let margin = min(margin, vecmin(v(xfilter.xloops.xk33.s$side)) - sat_tail)
-  let margin = min(margin, vecmin(v(xfilter.xloops.in2$side) - v(xfilter.xloops.xk11.s$side)) - sat_pair)
-  let margin = min(margin, vecmin(v(in$side) - v(xfilter.xloops.xk21a.s$side)) - sat_pair)
-  let margin = min(margin, vecmin(v(xfilter.xloops.in3$side) - v(xfilter.xloops.xk33.s$side)) - sat_pair)
-  if margin < worst
-    let worst = margin
-  end
-end
-
-let headroom = worst*1e3
-echo "fs_headroom_mv = $&headroom"
 .endc
 
 .end

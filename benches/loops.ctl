@@ -17,9 +17,11 @@ foreach k 1 2 3
     if $loops_cm <> 0
       alter vint{$k}n acphase=180
       alter iint{$k}n acphase=180
+      alter chold{$k} = 1e-18
     else
       alter vint{$k}n acphase=0
       alter iint{$k}n acphase=0
+      alter chold{$k} = 1
     end
 
     alter vint{$k}p acmag=1
@@ -41,6 +43,7 @@ foreach k 1 2 3
     alter iint{$k}n acmag=0
     echo "loops: internal loop $k, $mode drive done"
   end
+  alter chold{$k} = 1e-18
 
   * common-mode loop, one probe on the cmc wire
   alter vcm{$k} acmag=1

@@ -38,3 +38,10 @@ vcm2 m2i m2o dc 0 ac 0
 icm2 0 m2o dc 0 ac 0
 vcm3 m3i m3o dc 0 ac 0
 icm3 0 m3o dc 0 ac 0
+
+* CMFB holds, for the core's own common-mode loop
+* Each capacitor is raised to 1 F while the core's loop is broken in common mode, so that the CMFB
+* output stays at its operating point and only the core's own loop is measured.
+chold1 m1i 0 1e-18
+chold2 m2i 0 1e-18
+chold3 m3i 0 1e-18

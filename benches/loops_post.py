@@ -15,13 +15,24 @@ def report(directory):
         drive = ["v(inp)", "v(inn)"] if k == 1 else [f"v(a{k}p)", f"v(a{k}n)"]
 
         # take the lower of the differential and common-mode margins
+        # The differential drive reads the residual of the loss cancellation, which may stay
+        # below 0 dB at every frequency. The common-mode drive shares its node with the CMFB,
+        # which holds it below 0 dB at low frequency.
         margins = []
         for mode in ("dm", "cm"):
-            margin, crossover = measure.loop_margin(
+            freq, gain = measure.loop_gain(
                 path(f"loops_int{k}_{mode}_v.txt"), path(f"loops_int{k}_{mode}_i.txt"),
                 receive=[f"v(g{k}p)", f"v(g{k}n)"], drive=drive,
                 probe=[f"i(vint{k}p)", f"i(vint{k}n)"], mode=mode)
-            print(f"loops: internal loop {k} {mode}, {margin:.2f} deg at {crossover / 1e6:.4g} MHz", flush=True)
+            if mode == "dm":
+                margin, crossover, peak = measure.balanced_margin(freq, gain)
+                if crossover is None:
+                    print(f"loops: internal loop {k} dm, below 0 dB everywhere, peak {peak:.1f} dB", flush=True)
+                else:
+                    print(f"loops: internal loop {k} dm, {margin:.2f} deg at {crossover / 1e6:.4g} MHz", flush=True)
+            else:
+                margin, crossover = measure.phase_margin(freq, gain)
+                print(f"loops: internal loop {k} cm, {margin:.2f} deg at {crossover / 1e6:.4g} MHz", flush=True)
             margins.append(margin)
         measure.emit(f"pm_int{k}_deg", min(margins))
         margins_all.extend(margins)

@@ -111,43 +111,75 @@ def mode_of(pair, mode):
     raise MeasureError(f"unknown drive {mode}")
 
 
-def phase_margin(freq, gain):
-    """Lowest phase margin over every 0 dB crossing, with its frequency.
-
-    The phase is unwrapped from the lowest frequency, and the margin is
-    folded into (-180, 180] so that a loop with positive feedback never
-    reads as a large margin.
-    """
+def _loop_level_phase(freq, gain):
     freq = increasing_scale(freq, "loop gain")
     gain = finite(gain, "loop gain")
     if gain.shape != freq.shape:
         raise MeasureError("loop gain and frequency differ in length")
     if np.any(freq <= 0) or np.any(gain == 0):
         raise MeasureError("loop gain has a zero frequency or a zero value")
-
     level = 20 * np.log10(np.abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    if level[0] <= 0:
-        raise MeasureError(f"loop gain {level[0]:.2f} dB at {freq[0]:.4g} Hz, no crossover")
 
-    crossings = np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]
-    if len(crossings) == 0:
-        raise MeasureError("loop gain never crosses 0 dB")
+    # A loop with positive feedback at its lowest frequency starts at -180 degrees, so that
+    # it never reads as a large margin.
+    if np.real(gain[0]) < 0 and phase[0] > 90:
+        phase = phase - 360
+    return freq, level, phase
 
+
+def _crossing_margins(freq, level, phase):
+    """Margin at every 0 dB crossing, the phase distance from -1 along the unwrapped phase.
+
+    A lag counts from -180 degrees and a lead from +180 degrees, so a loop that leads at
+    its crossing is not mistaken for one that lags past -180 degrees.
+    """
     results = []
+    crossings = np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]
     for index in crossings:
         share = level[index] / (level[index] - level[index + 1])
         log_freq = np.log10(freq[index]) + share * np.log10(freq[index + 1] / freq[index])
         angle = phase[index] + share * (phase[index + 1] - phase[index])
-        margin = (180 + angle + 180) % 360 - 180
-        if margin == -180:
-            margin = 180.0
-        results.append((margin, 10 ** log_freq))
+        margin = 180 + angle if angle <= 0 else 180 - angle
+        results.append((float(margin), 10 ** log_freq))
+    return results
+
+
+def phase_margin(freq, gain):
+    """Lowest phase margin over every 0 dB crossing, with its frequency.
+
+    The phase is unwrapped from the lowest frequency.
+    """
+    freq, level, phase = _loop_level_phase(freq, gain)
+    if level[0] <= 0:
+        raise MeasureError(f"loop gain {level[0]:.2f} dB at {freq[0]:.4g} Hz, no crossover")
+    results = _crossing_margins(freq, level, phase)
+    if not results:
+        raise MeasureError("loop gain never crosses 0 dB")
     return min(results)
 
 
-def loop_margin(voltage_file, current_file, receive, drive, probe, mode="single"):
-    """Phase margin from the two runs of one break (one or two probes)."""
+def balanced_margin(freq, gain):
+    """Phase margin of a loop whose gain may stay below 0 dB, with its peak level.
+
+    The differential loop of the mutual-feedback core cancels to a small
+    residual. A loop gain below 0 dB at every frequency cannot encircle -1,
+    so its margin is 180 degrees; otherwise the lowest margin over its
+    crossings counts, as in phase_margin.
+    """
+    freq, level, phase = _loop_level_phase(freq, gain)
+    peak = float(level.max())
+    if peak < 0:
+        return 180.0, None, peak
+    results = _crossing_margins(freq, level, phase)
+    if not results:
+        raise MeasureError(f"loop gain {level[0]:.2f} dB at {freq[0]:.4g} Hz never crosses 0 dB")
+    margin, crossover = min(results)
+    return margin, crossover, peak
+
+
+def loop_gain(voltage_file, current_file, receive, drive, probe, mode="single"):
+    """Frequency and loop gain from the two runs of one break (one or two probes)."""
     voltage_run = read_wrdata(voltage_file)
     current_run = read_wrdata(current_file)
     freq = column(voltage_run, "frequency", voltage_file)
@@ -170,7 +202,12 @@ def loop_margin(voltage_file, current_file, receive, drive, probe, mode="single"
     v_drive = pick(voltage_run, drive, voltage_file)
     # The probe current flows from the receiving side into the source.
     i_receive = -pick(current_run, probe, current_file)
-    return phase_margin(freq, tian_loop_gain(v_receive, v_drive, i_receive))
+    return freq, tian_loop_gain(v_receive, v_drive, i_receive)
+
+
+def loop_margin(voltage_file, current_file, receive, drive, probe, mode="single"):
+    """Phase margin and crossover from the two runs of one break."""
+    return phase_margin(*loop_gain(voltage_file, current_file, receive, drive, probe, mode))
 
 
 # noise
@@ -238,6 +275,12 @@ def window_mean(time, signal, start, stop):
     window_time, window_signal = _window(time, signal, start, stop)
     area = np.sum(np.diff(window_time) * (window_signal[1:] + window_signal[:-1]) / 2)
     return area / (stop - start)
+
+
+def window_extremes(time, signal, start, stop):
+    """Least and greatest value over a window, linear between samples."""
+    window_time, window_signal = _window(time, signal, start, stop)
+    return float(window_signal.min()), float(window_signal.max())
 
 
 def tone(time, signal, freq, start, stop, samples_per_period=20):
@@ -324,3 +367,71 @@ def main(body):
     except (MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+# integrator block
+
+def inverse_gain(freq, gain, at):
+    """1/H at one frequency, linear in frequency between points.
+
+    For an integrator H = gm/(G + sC) the inverse is linear in frequency, so
+    the interpolation is exact for it.
+    """
+    freq = increasing_scale(np.real(freq), "current gain")
+    gain = finite(gain, "current gain")
+    if gain.shape != freq.shape:
+        raise MeasureError("current gain and frequency differ in length")
+    if np.any(gain == 0):
+        raise MeasureError("zero current gain")
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"{at:.4g} Hz lies outside the sweep {freq[0]:.4g} to {freq[-1]:.4g} Hz")
+    inverse = 1 / gain
+    return complex(np.interp(at, freq, inverse.real) + 1j * np.interp(at, freq, inverse.imag))
+
+
+def integrator_dc_gain(freq, gain, at):
+    """Signed DC gain gm/G from the real part of 1/H, read below the integrator's pole."""
+    real = inverse_gain(freq, gain, at).real
+    if real == 0:
+        raise MeasureError(f"no loss at all at {at:.4g} Hz")
+    return 1 / real
+
+
+def integrator_phase_error(freq, gain, at):
+    """Phase of H at one frequency away from -90 degrees, positive for a lag."""
+    angle = -np.degrees(np.angle(1 / inverse_gain(freq, gain, at))) - 90
+    return float((angle + 180) % 360 - 180)
+
+
+def integrator_excess_phase(freq, gain, at, low):
+    """Phase lag beyond -90 degrees at one frequency, with the loss read at low taken out.
+
+    The loss G/gm is the real part of 1/H at low. Taking it out of 1/H leaves
+    jwC/gm turned by the parasitic poles, whose angle is the excess phase.
+    """
+    loss = inverse_gain(freq, gain, low).real
+    capacitive = inverse_gain(freq, gain, at) - loss
+    angle = np.degrees(np.angle(capacitive)) - 90
+    return float((angle + 180) % 360 - 180)
+
+
+def unity_gain_frequency(freq, gain):
+    """Frequency where Im(1/H) first rises through one, gm/(2 pi C) for H = gm/(G + sC).
+
+    The loss is kept out, so a lossy integrator reads its gm/C.
+    """
+    freq = increasing_scale(np.real(freq), "current gain")
+    gain = finite(gain, "current gain")
+    if gain.shape != freq.shape:
+        raise MeasureError("current gain and frequency differ in length")
+    if np.any(gain == 0):
+        raise MeasureError("zero current gain")
+    imaginary = (1 / gain).imag
+    if imaginary[0] >= 1:
+        raise MeasureError(f"current gain below one already at {freq[0]:.4g} Hz")
+    above = np.nonzero((imaginary[:-1] < 1) & (imaginary[1:] >= 1))[0]
+    if len(above) == 0:
+        raise MeasureError("current gain never falls to one")
+    index = above[0]
+    share = (1 - imaginary[index]) / (imaginary[index + 1] - imaginary[index])
+    return float(freq[index] + share * (freq[index + 1] - freq[index]))

@@ -1,20 +1,31 @@
 * Beta-multiplier bias
 
 .subckt bias vdd vss vc nbias pbias vcm
-* vc is unconnected here and only keeps the port list fixed.
+* vc only drives the triode device of the replica.
 
-* Set the current with the 1:4 pair
-* 0.5 uA/um at L = 2 um is gm/ID 17.6 (tt table), so gm of the pair tracks 1/R of the resistor.
-xcore_n1 core_n core_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcore_n2a core_p core_n degeneration vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcore_n2b core_p core_n degeneration vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcore_n2c core_p core_n degeneration vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcore_n2d core_p core_n degeneration vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdegeneration degeneration vss vss sky130_fd_pr__res_high_po_1p41 l=47
+* Set the current with the 1:4 pair over a lifted diode side, 4.4 uA at tt
+* The resistor takes the lift's VGS plus the pair's PTAT difference. The VGS rises at the cold,
+* slow corner as the resistor does, so the current spreads about -4% to +4% instead of -27% to +40%.
+* 0.44 uA/um at L = 4 um is gm/ID 14 (between the gm/ID 12 and 15 rows, tt table).
+xcore_n1 core_n core_n lift vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcore_n2a core_p core_n top vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcore_n2b core_p core_n top vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcore_n2c core_p core_n top vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcore_n2d core_p core_n top vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Mirror the core current, 1 uA/um at L = 2 um, gm/ID 7.9 and VSG 1.25 V (tt table)
-xcore_p1 core_n core_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcore_p2 core_p core_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* lift, 0.11 uA/um at L = 4 um, below the gm/ID 15 row (0.369 uA/um, VGS 0.528 V, tt table)
+* Its sources sit near the pair's, so the body effect of the two sides cancels.
+xlift lift lift vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* resistor, about 125 kOhm in two pieces
+* The tap carries the current into the lower 13 um, about 60 mV at tt, for the start-up check.
+xdegeneration_top top degeneration vss sky130_fd_pr__res_high_po w=0.35 l=110
+xdegeneration degeneration vss vss sky130_fd_pr__res_high_po w=0.35 l=13
+
+* Mirror the core current, 0.11 uA/um at L = 4 um, gm/ID 12 and VSG 0.56 V (tt table)
+* LVT, so that the lifted pair keeps its drain room at 1.62 V
+xcore_p1 core_n core_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcore_p2 core_p core_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Start the loop from zero current
 * The long, narrow pull-up conducts under 1 uA, so it costs little once the loop runs.
@@ -23,19 +34,21 @@ xstart_pullup startup vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as
 xstart_sense startup core_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstart_inject core_p startup vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Copy 5 uA into the NMOS unit, W = 8 um at L = 4 um, gm/ID 13 (tt table)
-xfeed_n nbias core_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Copy 4.4 uA into the NMOS unit, W = 8 um at L = 4 um, gm/ID 13 (tt table)
+xfeed_n nbias core_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xunit_n nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Copy 5 uA into the PMOS unit, W = 16 um at L = 4 um, gm/ID 8 (tt table)
+* Copy 4.4 uA into the PMOS unit, W/L = 1.25 like 0.88 uA/um at L = 4 um, gm/ID 5.5 (tt table)
 * The feed is an NMOS unit on nbias, so that the PMOS loads track the NMOS tails they face.
 * LVT, because a long pfet_01v8 (VT near 1 V) leaves the integrating nodes too little room at ss_cold
+* L = 8 um like the sources it sets in the integrators (W = 30 um, 3 units) and the CMFB tails
 xfeed_p pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xunit_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xunit_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* replica of a core branch
-xrep_p vcm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.6 as=3.6 pd=25.6 ps=25.6
+* replica of a core half branch, 2.5 units, 11 uA at tt
+* Its devices are those of the integrator's half branch, so the copies carry twice its current.
+xrep_p vcm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=8 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xrep_n vcm vcm rep_s vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrep_t rep_s vc vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrep_r rep_s vss vss sky130_fd_pr__res_high_po w=0.35 l=32
+xrep_t rep_s vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrep_r rep_s vss vss sky130_fd_pr__res_high_po w=0.69 l=68
 .ends bias

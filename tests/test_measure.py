@@ -228,6 +228,57 @@ def test_phase_margin_no_crossover_is_an_error(loop):
         measure.phase_margin(FREQ, loop(FREQ))
 
 
+def test_balanced_margin_of_a_leading_crossing():
+    print("loop below 0 dB at low frequency, crossing with 76 deg of lead, then one lagging past -180 deg")
+    leading = shaped_gain([(1e3, -20, 10), (1e5, 0, 76), (1e6, 6, 30), (1e7, 0, -60), (1e10, -80, -180)])
+    margin, crossover, _ = measure.balanced_margin(FREQ, leading)
+    assert margin == pytest.approx(104, abs=0.5)
+    assert crossover == pytest.approx(1e5, rel=0.02)
+    lagging = shaped_gain([(1e3, 20, -90), (1e6, 0, -200), (1e10, -80, -270)])
+    margin, _ = measure.phase_margin(FREQ, lagging)
+    assert margin == pytest.approx(-20, abs=0.5)
+
+
+def test_balanced_margin_below_unity_everywhere():
+    print("residual loop at -40 dB, then one peaking to -1 dB")
+    margin, crossover, peak = measure.balanced_margin(FREQ, 0.01 / (1 + 1j * FREQ / 1e6))
+    assert (margin, crossover) == (180.0, None)
+    assert peak == pytest.approx(-40, abs=0.01)
+    peaking = shaped_gain([(1e3, -30, 0), (1e7, -1, -90), (1e10, -80, -180)])
+    margin, crossover, peak = measure.balanced_margin(FREQ, peaking)
+    assert crossover is None
+    assert peak == pytest.approx(-1, abs=0.05)
+
+
+def test_balanced_margin_of_a_loop_that_crosses():
+    print("residual loop peaking above 0 dB, then an ordinary two-pole loop")
+    peaking = shaped_gain([(1e3, -30, 0), (1e6, 6, -150), (1e10, -80, -180)])
+    margin, crossover, peak = measure.balanced_margin(FREQ, peaking)
+    assert crossover is not None
+    assert margin < 45
+    assert peak == pytest.approx(6, abs=0.05)
+    expected, at = two_pole_margin(100, 1e5, 2e7)
+    margin, crossover, _ = measure.balanced_margin(FREQ, two_pole(FREQ, 100, 1e5, 2e7))
+    assert margin == pytest.approx(expected, abs=0.2)
+    assert crossover == pytest.approx(at, rel=0.01)
+
+
+def test_balanced_margin_of_positive_feedback_above_unity():
+    margin, crossover, _ = measure.balanced_margin(FREQ, -two_pole(FREQ, 100, 1e5, 1e9))
+    assert margin < 0
+
+
+def test_balanced_margin_rejects_nan_and_zero():
+    gain = 0.01 / (1 + 1j * FREQ / 1e6)
+    broken = gain.copy()
+    broken[5] = np.nan
+    with pytest.raises(MeasureError):
+        measure.balanced_margin(FREQ, broken)
+    broken[5] = 0
+    with pytest.raises(MeasureError):
+        measure.balanced_margin(FREQ, broken)
+
+
 def test_phase_margin_rejects_nan_and_bad_scale():
     gain = two_pole(FREQ, 100, 1e5, 1e8)
     broken = gain.copy()
@@ -295,8 +346,9 @@ def write_loops_folder(directory, margins):
                 write_loop_runs(directory, f"loops_cm{k}", gain,
                                 ([f"v(m{k}i)"], [f"v(m{k}o)"], [f"i(vcm{k})"]))
             else:
+                drive = ["v(inp)", "v(inn)"] if k == 1 else [f"v(a{k}p)", f"v(a{k}n)"]
                 write_loop_runs(directory, f"loops_int{k}_{mode}", gain,
-                                ([f"v(g{k}p)", f"v(g{k}n)"], [f"v(a{k}p)", f"v(a{k}n)"],
+                                ([f"v(g{k}p)", f"v(g{k}n)"], drive,
                                  [f"i(vint{k}p)", f"i(vint{k}n)"]))
     return expected
 
@@ -328,6 +380,28 @@ def test_loops_post_least_margin_in_either_place(tmp_path, worst):
     values = run_post(loops_post, tmp_path)
     assert expected[worst] < min(value for key, value in expected.items() if key != worst) - 5
     assert values["pm_least_deg"] == pytest.approx(expected[worst], abs=0.3)
+
+
+def test_loops_post_takes_a_cancelled_differential_loop_as_stable(tmp_path):
+    print("loops post script with every differential loop at -60 dB")
+    poles = {(k, mode): 1e9 for k in (1, 2, 3) for mode in ("dm", "cm", "cmfb")}
+    expected = write_loops_folder(tmp_path, poles)
+    for k in (1, 2, 3):
+        drive = ["v(inp)", "v(inn)"] if k == 1 else [f"v(a{k}p)", f"v(a{k}n)"]
+        write_loop_runs(tmp_path, f"loops_int{k}_dm", 1e-3 / (1 + 1j * FREQ / 1e6),
+                        ([f"v(g{k}p)", f"v(g{k}n)"], drive, [f"i(vint{k}p)", f"i(vint{k}n)"]))
+    values = run_post(loops_post, tmp_path)
+    for k in (1, 2, 3):
+        assert values[f"pm_int{k}_deg"] == pytest.approx(expected[(k, "cm")], abs=0.3)
+
+
+def test_loops_post_fails_when_a_common_mode_loop_never_crosses(tmp_path):
+    poles = {(k, mode): 1e9 for k in (1, 2, 3) for mode in ("dm", "cm", "cmfb")}
+    write_loops_folder(tmp_path, poles)
+    write_loop_runs(tmp_path, "loops_cm2", 0.3 / (1 + 1j * FREQ / 1e6),
+                    (["v(m2i)"], ["v(m2o)"], ["i(vcm2)"]))
+    with pytest.raises(MeasureError):
+        run_post(loops_post, tmp_path)
 
 
 def test_loops_post_fails_on_missing_run(tmp_path):
