@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan of Baycif was reviewed before circuit work by reviewers who had only the specification
-and the plan. Each finding below comes with the case that fails, and each serious one is covered
-by a bench or a run of the sign-off configuration (``signoff/baycif.toml``). Where the circuit
-departs from the plan, the table says how the finding is met in the circuit as built.
+and the plan. The first transistor cut was then read as a design review reads a circuit, and the
+revised plan was reviewed once more. Each finding below comes with the case that fails, and each
+serious one is covered by a bench or a run of the sign-off configuration
+(``signoff/baycif.toml``). The tables say how each finding is met in the circuit as built now,
+with the integrator of the specification.
 
 Findings on the first plan
 --------------------------
@@ -23,9 +25,9 @@ Findings on the first plan
        common-mode current follows their gates couple the three integrating nodes into a +2G
        positive-feedback mode that latches to a rail after power-up.
      - serious
-     - Every copy is a degenerated NMOS pair with its own tails, so its common-mode output
-       current is set by the bias and not by its gates. Each integrator has its own CMFB on its
-       own integrating nodes.
+     - Every copy takes its PMOS sources from the replica pair of the integrator it reads, so
+       it passes only the difference of its nodes. Each integrator has its own CMFB on its own
+       integrating nodes.
      - ``cmrails`` bench: every integrating node started at either rail, and a 10 uA
        common-mode pulse into both inputs, every corner (rows ``cm_power_up_from_rails`` and
        ``cm_pulse_recovery``).
@@ -34,67 +36,75 @@ Findings on the first plan
        2 at 40 dB, and a 1 MOhm sense cuts its gain to 35 dB.
      - serious
      - The sense resistors hang on source followers, so the integrating nodes see only gates.
-     - Loop margins ``pm_cmfb1`` to ``pm_cmfb3``. The block bench for integrator 2's DC gain is
-       not built yet and is listed in ``signoff/pending``.
+     - ``integrator`` bench, row ``integrator2_dc_gain`` with the CMFB in place, and rows
+       ``pm_cmfb1`` to ``pm_cmfb3``.
    * - DR-3
      - One loop probe in one half of a fully differential loop reads the wrong gain, or no
        crossover at all.
      - serious
-     - Matched probes in both halves, driven differentially and in common mode. The row takes
-       the lower margin, and a loop with no crossover is an error.
+     - Matched probes in both halves, driven differentially and in common mode, and the row
+       takes the lower margin. A common-mode or CMFB loop with no crossover is an error. The
+       differential loop of the core cancels to a residual far below 0 dB, which cannot
+       encircle -1 and counts as 180 degrees with its peak printed. The core's common-mode
+       loop is measured with the CMFB output held at its operating point.
      - ``loops`` bench, rows ``pm_int1`` to ``pm_int3`` and ``pm_cmfb1`` to ``pm_cmfb3``, every
        corner, and ``loops_low`` and ``loops_high`` at vc = 0.5 V and 1.4 V (rows
        ``pm_least_vc_low`` and ``pm_least_vc_high``).
    * - DR-4
      - A bias judged against its own final value passes a dead start.
      - serious
-     - The start-up bench judges the bias resistor voltage, every CMFB output and the supply
+     - The start-up bench judges the bias resistor tap, every CMFB output and the supply
        current against the operating point, refuses an operating point with the bias off, and
        prints 1000 us when a ramp never settles. It runs a 10 us and a 1 ms ramp from 0 V with
-       no ``.ic``. With the start-up injector removed from a copy of the bias, it printed 1000 us.
-     - ``startup`` bench, row ``startup``, every corner.
+       no ``.ic``. With the start-up injector removed from a copy of the bias, it prints
+       1000 us.
+     - ``startup`` bench, row ``startup``, every corner, and the dead-start case in
+       ``tests/test_benches.py``.
    * - DR-5
      - The output copy's PMOS and NMOS currents differ, and into a floating load the difference
        moves the output common mode to a rail.
      - serious
-     - The centre tap of the load has its own divider. A 2 x 100 kOhm divider still gave
-       103 mV at ff_hot, so the divider is 2 x 20 kOhm and the PMOS bias unit is fed from nbias.
+     - The output copy passes only the difference of its nodes, and the centre tap of the load
+       has its own 2 x 43 kOhm divider.
      - ``tran`` bench, row ``output_cm`` (within 50 mV of half the supply), every corner.
    * - DR-6
      - The middle state peaks at 1.04 Iin near the band edge and costs the headroom margin at
        ss_cold.
      - serious
-     - The middle state is scaled by one half (half copies into integrator 2, two unit copies
-       out of it). The class-A copies still run out of room at full scale near 1.8 MHz.
-     - ``fullscale`` bench, row ``full_scale_headroom``, unmet and listed in
-       ``signoff/pending``.
+     - The middle state is scaled by one half. Every branch carries at least 1.5 times the
+       peak of the state it reads, and Gm and C are scaled up by 1.5 together, so that the
+       integrating nodes swing about 0.14 V per side at full scale.
+     - ``fullscale`` bench, rows ``full_scale_headroom``, ``full_scale_branch_current``,
+       ``full_scale_triode`` and ``full_scale_thd``, every corner.
    * - DR-7
      - A supply-derived ``vcm`` leaves no control voltage that reaches 2.1 MHz at ss_cold.
      - serious
-     - ``vcm`` is the gate level of a replica of the copy input device at its current, over a
-       res_high_po drop. LVT devices are used where a stack needs them (common gate, PMOS
-       sources and loads).
+     - ``vcm`` is the drain of a replica of a core half branch in the bias block, with its
+       triode device on ``vc``, so it follows ``vc`` and the process. LVT devices are used for
+       the PMOS sources and the triode devices.
      - ``tune`` bench at ss_cold, row ``tuning_vc``.
    * - DR-8
      - A copy that needs its whole undegenerated gm leaves no tuning reach at ss_cold.
      - serious
-     - Integrators 1 and 3 use 10 pF, integrator 2 4.91 pF (half circuit). A unit copy needs
-       59.5 uS while its pair gives about 180 uS undegenerated, and a fixed resistor across the
-       triode device keeps the cutoff measurable at the lowest ``vc``.
+     - A unit copy needs 89.25 uS while its pair gives about 240 uS undegenerated. A
+       res_high_po resistor beside each triode device carries the branch current when ``vc``
+       is low and sets the lowest transconductance, so the cutoff stays measurable at 0.5 V.
      - ``tune`` bench, rows ``tuning_vc`` and ``tuned_f3db``, every corner.
    * - DR-9
      - One degree of excess phase at each integrator spends the ripple allowance, and
        uncounted gate capacitance moves C2/C1.
      - serious
-     - A MIM capacitor across each copy's degeneration gives phase lead against the lag of the
-       pair's gate-source capacitance. Gate capacitance on the integrating nodes is part of C.
-     - ``tune`` bench, row ``ripple``, every corner. The block bench for excess phase is
-       listed in ``signoff/pending``.
+     - The triode devices and resistors sit under each NMOS, so the only pole in the signal
+       path is at its source node, far above the band. C2 is sized from the measured ratio of
+       the unity-gain frequencies.
+     - ``integrator`` bench, rows ``integrator2_excess_phase`` and ``fu_ratio``, and the
+       ``tune`` bench, row ``ripple``, every corner.
    * - DR-10
      - Thirty offset samples at every corner take most of the CI time.
      - minor
      - The offset row runs its 30 samples at the typical corner, where the tool draws them.
-     - ``offset`` bench.
+       ``make offset-corners`` runs them at ss_cold and ff_hot outside CI.
+     - ``offset`` bench and doc/offset_corners.rst.
    * - DR-11
      - An integrator bench without its next stage breaks the loading rule, and one drawn cell
        cannot serve integrators with 1.5 and 2.5 copies.
@@ -108,7 +118,7 @@ Findings on the first plan
      - The search probes 0.2 and 1.8 V first and stops with an error when 2.1 MHz is not
        bracketed. Every ``meas`` of the search starts from a sentinel that is checked.
      - ``tune`` bench (``benches/tune.ctl``), which prints the end reached when the target is
-       out of reach.
+       out of reach, and its cases in ``tests/test_benches.py``.
    * - DR-13
      - Noise injected at integrator 2 is not referred 1:1 to the input over the band.
      - minor
@@ -118,10 +128,9 @@ Findings on the first plan
    * - DR-14
      - A high input impedance against the mixer's capacitance boosts the 10 MHz input current.
      - minor
-     - The regulated common-gate input keeps the input node low in impedance, with its loop
-       compensated for the mixer's 2 pF per side.
-     - ``tran`` bench, row ``function_stopband``, every corner. The input-impedance figure of
-       the block bench is listed in ``signoff/pending``.
+     - Superseded by RV-1. The input is the integrating node of integrator 1, and the mixer's
+       capacitance is part of C1.
+     - ``tran`` bench, row ``function_stopband``, every corner.
 
 Cases of the second review
 --------------------------
@@ -135,14 +144,14 @@ Cases of the second review
      - Severity
      - Fix, or the reason for none
      - Covered by
-   * - 1
+   * - SR-1
      - A CMFB sense built from a copy rejects the common mode it has to measure, and its
        outputs clip at full scale into 100 kOhm.
      - serious
      - The sense is a pair of source followers, which pass the common mode, and ``vcm`` goes
        through a replica follower in the same block. No sense copy exists.
      - ``cmrails`` bench and ``pm_cmfb1`` to ``pm_cmfb3``.
-   * - 2
+   * - SR-2
      - With the middle state halved, an error injected at integrator 2 reaches the output at
        its full size while the signal gain is one half, so it is referred 2:1, with noise
        power weights of 9 (white) and 5.6 (flicker).
@@ -150,10 +159,133 @@ Cases of the second review
      - The noise and offset rows measure the whole transistor filter, so they carry the 2:1
        weight as simulated. The model must use 2:1 and is listed as not built.
      - ``noise`` and ``offset`` benches.
-   * - 3
+   * - SR-3
      - A signed percentage error passes an extracted integrator or a model that is far too
        slow.
      - serious
      - ``err_pct`` and ``f3db_err_pct`` are to be magnitudes. Both benches are not built yet,
        and the rule is written in their pending rows.
      - ``signoff/pending``.
+
+Review of the first cut
+-----------------------
+
+The first cut met every small-signal row at every corner, with a class-A regulated common-gate
+input and tail-biased copies. These findings led to the integrator of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - FC-1
+     - At 20 uA peak and 1.8 MHz the common-gate devices of integrators 1 and 3 cut off at
+       ss_cold, so THD reaches -10 dB and the gain falls by 14.7 dB. The integrator is not the
+       one the specification names.
+     - serious
+     - The integrator is rebuilt from branches of the reference's form. The README lists the
+       devices that realise each of the four terms.
+     - ``fullscale`` bench, every corner.
+   * - FC-2
+     - Tail-biased class-A copies cut off one side at ss_cold at full scale.
+     - serious
+     - Copies have no tails. Their sources follow the replica pair of the nodes they read, and
+       every branch carries at least 1.5 times its peak state current at ss_cold.
+     - Rows ``full_scale_branch_current``, ``cm_power_up_from_rails`` and ``output_cm``.
+   * - FC-3
+     - The integrating nodes swing 0.19 V to 0.23 V per side at full scale, which pushes the
+       copy source node and the triode device out of their windows.
+     - serious
+     - Gm and C are scaled up by 1.5 together (89.25 uS per unit copy, 15 pF and 7.37 pF of
+       half-circuit capacitance), and the triode devices run with about 0.6 V of overdrive.
+     - Rows ``full_scale_headroom``, ``full_scale_triode`` and ``full_scale_thd``.
+   * - FC-4
+     - Copy and follower gates are bootstrapped by their sources, so the effective C2 was
+       4.16 pF against 4.91 pF, and f_u2/f_u1 was 2.41 against 2.036. The failure note blamed
+       excess phase, which was 0.03 degree.
+     - serious
+     - C2 is sized from the measured ratio of the unity-gain frequencies, and the failure
+       note is corrected.
+     - ``integrator`` bench, row ``fu_ratio``, and the ``ripple`` row.
+   * - FC-5
+     - The full-scale bench judged one device of each kind at one operating point, on the
+       wrong drain node for one copy, and left out the half copies.
+     - serious
+     - The bench reads every saturated and triode device of every integrator and copy, half
+       copies too, with each device's own VDSAT through the transient, at three tones.
+     - ``fullscale`` bench and ``tests/test_fullscale.py``.
+   * - FC-6
+     - Integrator 2's DC gain was 36.6 dB to 39.1 dB against 40 dB.
+     - minor
+     - The cross-coupled branches are 2.5% wider than the input branches, which cancels the
+       output conductance on the node too.
+     - ``integrator`` bench, row ``integrator2_dc_gain``.
+   * - FC-7
+     - The input impedance was above 200 Ohm at 2 MHz at ss_cold.
+     - minor
+     - Superseded by RV-1.
+     - ``tune`` and ``tran`` rows with the 400 kOhm bench mixer.
+   * - FC-8
+     - The CMFB error pair had only 24 mV to 38 mV beyond VDSAT at ff_hot.
+     - minor
+     - The followers are wider and in weak inversion, which shifts the level about 95 mV less.
+       Every CMFB device is at least 84 mV beyond VDSAT at the tuned ``vc`` at every corner.
+     - Operating points in the ``fullscale`` and ``loops`` runs.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - RV-1
+     - An NMOS and a PMOS regulated common gate, each held by the other side's sense, have no
+       common operating point, and a folded path needs four saturated devices.
+     - serious
+     - Every branch is a PMOS and an NMOS in saturation over the triode device. The input is
+       the integrating node of integrator 1, so the bench mixer is a 400 kOhm, 0.5 pF current
+       output with 1 pF per pin, and both count in integrator 1.
+     - ``tune`` and ``tran`` rows, every corner.
+   * - RV-2
+     - Tail-free copies fed from a fixed bias hold the filter at a rail after power-up.
+     - serious
+     - The copies' sources come from the replica pair on the same nodes, so a copy whose gates
+       sit at vss sources nothing.
+     - ``cmrails`` and ``startup`` benches, every corner.
+   * - RV-3
+     - A drawn cell that holds integrator 1's own loss copy never reaches unity gain.
+     - serious
+     - The drawn cell will bring its loss copy's outputs out to ports. Not drawn yet.
+     - ``ugf`` bench, listed in ``signoff/pending``.
+   * - RV-4
+     - Integrator 2 run open in a block bench saturates under mismatch.
+     - serious
+     - The block bench runs at nominal with its DC point held by a servo with a 0.01 Hz
+       corner. Under mismatch the whole filter tunes and settles in every offset sample.
+     - ``integrator`` bench, and the ``offset`` row with its 30 samples.
+   * - RV-5
+     - Integrator 1's input peaks higher at 1.92 MHz and 2.2 MHz than at 1.8 MHz.
+     - minor
+     - The full-scale bench runs 1.8, 1.92 and 2.2 MHz.
+     - ``fullscale`` bench.
+   * - RV-6
+     - The output copy and R_L inject at the output and count 2:1 at the input.
+     - minor
+     - The noise row measures the whole filter, so the weight is included.
+     - ``noise`` row.
+   * - RV-7
+     - Class-A branches sized at ss_cold run 1.37 times higher at tt on the bias spread.
+     - minor
+     - The beta multiplier's diode side sits on a lift diode, which cuts the spread of the
+       branch current to about 4% between ss_cold and tt.
+     - ``startup`` bench, row ``power``, and the ``full_scale_branch_current`` row at ss_cold.

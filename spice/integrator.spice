@@ -1,8 +1,9 @@
 * Integrator core
 .subckt integrator vdd vss vc xp xn gp gn cmc pbias cp
 
-* input branches, diode-connected on the integrating nodes, half a unit branch
-* 1.25 uA/um at L = 4 um is gm/ID 10 (tt table), with the 40 um2 gate of the integrating nodes
+* input branches, half a unit branch, 11 uA at tt
+* 1.1 uA/um at L = 4 um is gm/ID 10.5 (tt table), with the 40 um2 gate of the integrating nodes.
+* The gates are diode-connected through gp and gn, which the top level ties to the nodes.
 xm1p xp gp s1p vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm1n xn gn s1n vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xt1p s1p vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -20,7 +21,8 @@ xt2n s2n vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4.1 l=8 ad=1.19 as=1.19 pd=8.7
 xr2p s2p vss vss sky130_fd_pr__res_high_po w=0.69 l=66.3
 xr2n s2n vss vss sky130_fd_pr__res_high_po w=0.69 l=66.3
 
-* sources of both branches, 15 uA each at gm/ID 5 (tt table)
+* sources of both branches, 13 uA each, 0.44 uA/um at L = 8 um, gm/ID 5.5 (tt table)
+* Each carries its branch current plus half the trim current.
 xm3p xp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xm4p xp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xm3n xn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -31,13 +33,14 @@ xm5p xp cmc vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.7 as=0.7 pd=5.38 ps=5
 xm5n xn cmc vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.7 as=0.7 pd=5.38 ps=5.38
 
 * replica pair for the copies' sources, half a unit branch each
-* Its drains sum both halves into the PMOS diode, so a copy's source follows the common mode of
-* the nodes and the copy passes only their difference.
+* The drains sum both halves into the PMOS diode, so that a copy's sources follow the common mode
+* of the nodes and the copy passes only their difference, at power-up too.
 xm6p cp xp s6p vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm6n cp xn s6n vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xt6p s6p vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt6n s6n vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr6p s6p vss vss sky130_fd_pr__res_high_po w=0.69 l=68
 xr6n s6n vss vss sky130_fd_pr__res_high_po w=0.69 l=68
+* replica diode, the unit copy's source at 22 uA
 xm7 cp cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 .ends integrator

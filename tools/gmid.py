@@ -26,7 +26,7 @@ DEVICES = {
     "pfet_01v8_lvt": "p",
 }
 
-LENGTHS = (0.5, 1, 2, 4)
+LENGTHS = (0.5, 1, 2, 4, 8)
 TARGETS = (6, 8, 10, 12, 15)
 WIDTH = 5.0
 STEP = 0.005
