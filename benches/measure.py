@@ -371,18 +371,23 @@ def main(body):
 
 # integrator block
 
-def inverse_gain(freq, gain, at):
-    """1/H at one frequency, linear in frequency between points.
-
-    For an integrator H = gm/(G + sC) the inverse is linear in frequency, so
-    the interpolation is exact for it.
-    """
+def _current_gain(freq, gain):
     freq = increasing_scale(np.real(freq), "current gain")
     gain = finite(gain, "current gain")
     if gain.shape != freq.shape:
         raise MeasureError("current gain and frequency differ in length")
     if np.any(gain == 0):
         raise MeasureError("zero current gain")
+    return freq, gain
+
+
+def inverse_gain(freq, gain, at):
+    """1/H at one frequency, linear in frequency between points.
+
+    For an integrator H = gm/(G + sC) the inverse is linear in frequency, so
+    the interpolation is exact for it.
+    """
+    freq, gain = _current_gain(freq, gain)
     if not freq[0] <= at <= freq[-1]:
         raise MeasureError(f"{at:.4g} Hz lies outside the sweep {freq[0]:.4g} to {freq[-1]:.4g} Hz")
     inverse = 1 / gain
@@ -420,12 +425,7 @@ def unity_gain_frequency(freq, gain):
 
     The loss is kept out, so a lossy integrator reads its gm/C.
     """
-    freq = increasing_scale(np.real(freq), "current gain")
-    gain = finite(gain, "current gain")
-    if gain.shape != freq.shape:
-        raise MeasureError("current gain and frequency differ in length")
-    if np.any(gain == 0):
-        raise MeasureError("zero current gain")
+    freq, gain = _current_gain(freq, gain)
     imaginary = (1 / gain).imag
     if imaginary[0] >= 1:
         raise MeasureError(f"current gain below one already at {freq[0]:.4g} Hz")

@@ -234,7 +234,8 @@ input and tail-biased copies. These findings led to the integrator of the specif
      - minor
      - The followers are wider and in weak inversion, which shifts the level about 95 mV less.
        Every CMFB device is at least 84 mV beyond VDSAT at the tuned ``vc`` at every corner.
-     - Operating points in the ``fullscale`` and ``loops`` runs.
+     - An operating-point check of the CMFB devices at the three corners, run outside CI. No
+       row holds it.
 
 Review of the revised plan
 --------------------------

@@ -3,77 +3,147 @@ Design failures
 
 Each failure met while the filter was designed is noted here with its cause and its fix. Figures
 come from ``signoff sim signoff/baycif.toml BENCH --corner CORNER`` or from ``signoff run`` on the
-schematic. Attempts at a missed limit are numbered per limit.
+schematic, unless a note names another run. Attempts at a missed limit are numbered per limit.
 
-Ripple near its limit at ff_hot
--------------------------------
+The integrator of the specification
+-----------------------------------
 
-The first cut gave 1.46 dB of ripple at ff_hot and 1.26 dB at tt (``tune``, schematic), against
-1.5 dB, while the ideal ladder gives 1.00 dB. Removing the mixer and ADC capacitances or halving the
-input-loop compensation moved it by less than 0.04 dB. A ladder computation showed that about
-1 degree of excess phase per integrator at 1.93 MHz accounts for it. The cause is the gate-source
-capacitance of the degenerated copy pair (L = 4 um, fT near 70 MHz), which forms a pole with the
-source node. After the current sources were lengthened (below) the ripple reached 1.55 dB at tt.
+The first cut held its input node with a class-A NMOS regulated common gate and read the states
+with tail-biased copies. It met every small-signal row, but at 20 uA peak and 1.8 MHz its
+common-gate devices cut off at ss_cold, THD reached -10 dB and the 1.8 MHz gain fell by 14.7 dB
+(``fullscale``, first cut). It was also not the integrator the specification names. The core and
+the copies were rebuilt from branches of the reference's form, a PMOS and an NMOS in saturation
+over an LVT NMOS in triode on ``vc``, with mutual feedback between the halves and copies fed from
+a replica pair. At full scale THD is now -48.5 dB to -49.5 dB over the corners and every device
+keeps at least 247 mV beyond its VDSAT (``signoff run``).
 
-Fix: a MIM capacitor across each copy's degeneration (98 fF in a unit copy, 50 fF in a half copy)
-gives phase lead. The ripple became 1.28 dB at tt, 1.20 dB at ss_cold and 1.32 dB at ff_hot
-(``signoff run``, schematic with estimated wire loads).
+Branch starved at low vc
+------------------------
 
-Noise above 20 nA at tt
------------------------
+A branch with only the triode device under its NMOS could not carry 21 uA to 28 uA below
+``vc`` = 0.75 V at any corner. The node then rose towards the supply (scratch branch runs with an
+ideal current source, tt, ss_cold and ff_hot). The loops at ``vc`` = 0.5 V must still work, so a
+res_high_po resistor beside each triode device carries the branch current when ``vc`` is low. It
+sets the lowest transconductance at about half the tuned value, and the tuning still spans
+0.5 V to 1.4 V.
 
-Attempt 1. The first cut gave 25.0 nA rms (``noise``, tt, schematic). The current sources (tails,
-loads, sinks, node sources and bias units) were lengthened from L = 2 um to 4 um at the same W/L,
-which cuts their flicker noise. The figure fell to 20.6 nA, and to 19.7 nA with the phase-lead
-capacitors in place.
+Offset sigma above 400 nA with the new copies
+---------------------------------------------
 
-Attempt 2. A breakdown of the ``.noise`` contributions showed that the thermal noise of
-integrator 2's input sinks made 35% of the total, because an error injected at integrator 2 is
-referred 2:1 to the input. The sinks and their CMFB diode went from gm/ID 13 to gm/ID 7. The figure
-is 18.2 nA, and the common-mode margin of integrator 2 rose from 50 to 60 degrees at tt because
-the cmc node carries less gate capacitance.
+Attempt 1. The first sizing of the rebuilt copies gave 556 nA (``offset``, 30 samples at tt). Runs
+of one copy with its nodes held showed 85 nA of output offset from its PMOS sources alone
+(L = 4 um, 96 um2), against 25 nA to 40 nA from the NMOS pair, the triode devices and the
+resistors each. Every PMOS source and replica diode went to L = 8 um at the same W/L (four times the
+area), the triode devices to L = 8 um and the resistors to 0.69 um width. The figure fell to 303 nA.
 
-Offset sigma above 400 nA
+Attempt 2. With the CMFB output no longer a diode (below), the trim sinks carry only what the
+nodes need. The figure is 202 nA at tt, 231 nA at ss_cold and 180 nA at ff_hot (``signoff run``
+and ``make offset-corners``).
+
+Core loop that cancels in differential mode
+-------------------------------------------
+
+The differential drive of the core loop read -253 dB at every frequency (``loops``, tt), because
+the input and cross-coupled branches cancel exactly in the schematic. The loop post script stopped
+with "no crossover". A loop gain below 0 dB at every frequency cannot encircle -1, so the
+differential drive now counts as 180 degrees with its peak printed, while a common-mode or CMFB
+loop with no crossover stays an error.
+
+CMFB loop gain below 0 dB
 -------------------------
 
-The first cut gave 732 nA (``offset``, 30 samples at tt, schematic). The current sources at 15 uA
-to 25 uA with L = 2 um dominate, because their current mismatch reaches the integrator inputs
-directly. Lengthening them to L = 4 um at the same W/L (four times the gate area) gave 315 nA.
+With diode loads the CMFB loop gain was -12 dB to -13.5 dB at every corner (``loops``), so the
+CMFB loop had no crossover and corrected only about a fifth of a common-mode error. The core's
+own branches hold the common mode with about 90 uS per side. The error pair now has a mirror
+load, and its high-impedance output with 8.2 pF of MIM drives the trim sinks. The loop gain at
+1 kHz is 14 dB to 22 dB at the tuned ``vc`` and 9 dB to 32 dB at the ends of ``vc`` over the corners
+(``signoff run``, loop files of ``loops``, ``loops_low`` and ``loops_high``).
 
-Output common mode at ff_hot
-----------------------------
+Two common-mode loops on one node
+---------------------------------
 
-With the load's centre tap on a 2 x 100 kOhm divider, the output common mode sat 103 mV above half
-the supply at ff_hot (``tran``, first full run), and 177 mV after the current sources were
-lengthened. The output copy's PMOS loads and NMOS tails were fed from two separate mirrors of the
-bias core, whose errors differ at that corner. The divider became 2 x 20 kOhm (45 mV), and the
-PMOS bias unit is now fed by an NMOS unit on nbias, so that loads and tails track (28 mV at
-ff_hot, 11 mV at ss_cold, 19 mV at tt).
+Attempt 1. With the CMFB at full gain, the core's own common-mode loop read -20 dB at 1 kHz and
+crossed 0 dB with 76 degrees of lead, which the margin fold read as -104 degrees. Integrator 2's
+loop swept its phase up through +180 degrees near 1 MHz and read -61 degrees (``loops``, tt).
+With the core's loop broken, the CMFB alone faces only the node capacitance, so the rest of the
+circuit is not stable and a margin read there means nothing.
 
-Planted fault that voided every bench
--------------------------------------
+Fix: the core's common-mode loop is measured as the inner loop, with the CMFB output held at its
+operating point by a 1 F capacitor that the loop testbench switches in. The CMFB loop is measured
+with the core closed. A crossing with lead now counts its margin from +180 degrees. The core loop
+margins are 63 degrees or more and the CMFB margins 101 degrees or more at every corner.
 
-The first planted fault swapped the gates of the CMFB error pair. The common mode then latched to
-the rails, and every bench stopped at the tuning search, because no -3 dB point exists. The sign-off
-tool counts a crash as no catch, so that fault was replaced by an undersized input-loop
-compensation capacitor, which turns ``pm_int1`` from about 63 degrees into 20 degrees.
+CMFB margin at vc = 0.5 V
+-------------------------
+
+At ``vc`` = 0.5 V the CMFB margins of integrators 1 and 3 were 44.9 and 45.1 degrees at tt
+(``loops_low``), against 45, because the core's common-mode conductance is lowest there. A 40 kOhm
+resistor in series with the compensation capacitor puts a zero near 0.5 MHz. The least margin at
+0.5 V is now 77 degrees (ff_hot).
+
+Integrator 2's DC gain under 40 dB
+----------------------------------
+
+The block bench read 37.8, 37.6 and 37.7 dB at tt, ss_cold and ff_hot (``integrator``), set by
+the output conductance of the PMOS sources, the trim sinks and the half copies on the node. The
+cross-coupled branches were made 2.5% wider than the input branches, so that their negative
+conductance cancels that as well. The gain is 61.6, 61.7 and 56.9 dB.
+
+Unity-gain frequencies out of ratio
+-----------------------------------
+
+The block bench read f_u2/f_u1 of 1.944, 1.938 and 1.949 against 2.036 (``integrator``), so the
+effective capacitance of integrator 2 was 4.5% high. The MIM capacitors of integrator 2 went from
+57 um to 55.4 um square. The ratio is 2.029, 2.027 and 2.032, and the ripple fell to 0.98 dB to
+1.00 dB.
 
 Bias spread
 -----------
 
-The beta-multiplier reference moves from -27% at ss_cold to +40% at ff_hot against tt, because a
-constant-gm current scales with temperature over resistance and both corners push the same way.
-Sizes, lengths and a 1:8 ratio were tried with the same spread. The tuning on ``vc`` absorbs it
-(tuned ``vc`` 0.91 V to 0.96 V over the corners), so the block was kept.
+The first cut's beta multiplier moved from -27% at ss_cold to +40% at ff_hot against tt. With the
+class-A branches sized for ss_cold, the power at tt would have been 1.41 mW. In weak inversion a
+beta multiplier's current goes as kT over R, and at ss_cold kT falls 16% while res_high_po rises
+about 11%, so sizes and ratios cannot help. The diode side of the 1:4 pair now sits on a lift
+diode in weak inversion, whose VGS rises at ss_cold with the resistor. The unit branch carries
+22.0, 21.5 and 22.6 uA at tt, ss_cold and ff_hot, and the power at tt is 1.23 mW.
 
-Open: full-scale headroom near the band edge
---------------------------------------------
+Ripple of the first cut (corrected)
+-----------------------------------
 
-At 20 uA peak and 1.8 MHz (``fullscale``, schematic) the least margin beyond VDSAT is -711 mV at
-ss_cold, -11 mV at tt and -45 mV at ff_hot. In a run of the sizing before the sink change, with each
-margin printed, integrator 3's
-common-gate devices were 0.55 V to 0.63 V short of saturation at ss_cold and the copy tails 37 mV
-short, while at tt the tails sat at their VDSAT. The class-A copies (15 uA tails) and the 0.3 V
-between input and integrating node leave no room for the swing of integrator 3 near the band
-edge. This row stays open in ``signoff/pending``. Raising the copy bias or the
-integrating capacitance with the copy gm, or class-AB copies, are the candidates.
+The first cut gave 1.46 dB of ripple at ff_hot, and its note blamed about one degree of excess
+phase per integrator. A later reading of the first cut measured 0.03 degree of excess phase. The
+cause was the gate capacitance of the copies and followers, which their sources bootstrap, so
+each gate added about 0.21 pF instead of 0.45 pF. The effective C2 was 4.16 pF against 4.91 pF and
+f_u2/f_u1 was 2.41 against 2.036, which alone spent about 0.3 dB of ripple. The phase-lead
+capacitors added then hid the error. The rebuilt filter sizes C2 from the measured ratio of the
+unity-gain frequencies.
+
+Noise of the first cut
+----------------------
+
+Attempt 1. The first cut gave 25.0 nA rms (``noise``, tt). The current sources were lengthened
+from L = 2 um to 4 um at the same W/L, which cut their flicker noise to 20.6 nA, and 19.7 nA with
+the phase-lead capacitors in place.
+
+Attempt 2. A breakdown of the ``.noise`` contributions showed that the thermal noise of
+integrator 2's input sinks made 35% of the total, because an error injected at integrator 2 is
+referred 2:1 to the input. The sinks and their CMFB diode went from gm/ID 13 to gm/ID 7, which gave
+18.2 nA. The rebuilt filter gives 14.3 nA, with its PMOS sources at gm/ID 5.5 and L = 8 um.
+
+Output common mode of the first cut
+-----------------------------------
+
+With the load's centre tap on a 2 x 100 kOhm divider, the first cut's output common mode sat
+103 mV above half the supply at ff_hot (``tran``), because the output copy's PMOS loads and NMOS
+tails came from separate mirrors. The rebuilt output copy passes only the difference of its nodes,
+and the centre tap sits on a 2 x 43 kOhm divider. The output common mode is within 28 mV of half
+the supply at every corner.
+
+Planted faults that did not serve
+---------------------------------
+
+The first planted fault swapped the gates of the CMFB error pair. The common mode then latched to
+the rails and every bench stopped at the tuning search, so the sign-off tool counted no catch.
+The second, an undersized input-loop compensation capacitor, went with the regulated common-gate
+input. The planted fault is now a cross-coupled branch wired to its own half, which leaves the
+run valid and raises the tuned ripple to 2.39 dB at tt.
