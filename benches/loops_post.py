@@ -16,8 +16,7 @@ def report(directory):
 
         # take the lower of the differential and common-mode margins
         # The differential drive reads the residual of the loss cancellation, which may stay
-        # below 0 dB at every frequency. The common-mode drive shares its node with the CMFB,
-        # which holds it below 0 dB at low frequency.
+        # below 0 dB at every frequency. The common-mode drive is measured with the CMFB held.
         margins = []
         for mode in ("dm", "cm"):
             freq, gain = measure.loop_gain(

@@ -1,6 +1,5 @@
 # Full-scale bench tests
 
-import importlib.util
 import io
 import re
 import subprocess
@@ -11,14 +10,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import fullscale_post as post
+import measure
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import measure  # noqa: E402  (the post script imports it by this name)
-
-spec = importlib.util.spec_from_file_location("fullscale_post", ROOT / "benches" / "fullscale_post.py")
-post = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(post)
 MeasureError = measure.MeasureError
 
 BIAS = 10e-6

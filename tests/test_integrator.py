@@ -1,33 +1,21 @@
 # Integrator block bench tests
 
-import importlib.util
 import io
 import math
-import sys
 from contextlib import redirect_stdout
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+import integrator_post
+import measure
 
-import measure  # noqa: E402  (the post scripts import it by this name)
+ROOT = Path(__file__).resolve().parents[1]
 
 MeasureError = measure.MeasureError
 FREQ = np.logspace(2, 8, 601)
 GM = 59.5e-6
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-integrator_post = load("integrator_post")
 
 
 def integrator(freq, unity, dc_gain, pole=None):

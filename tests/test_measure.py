@@ -1,6 +1,5 @@
 # Bench measurement tests
 
-import importlib.util
 import io
 import math
 import shutil
@@ -12,24 +11,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import linearity_post
+import loops_post
+import measure
+import noise_post
+import tran_post
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "benches"))
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-import measure  # noqa: E402  (the post scripts import it by this name)
-
-loops_post = load("loops_post")
-noise_post = load("noise_post")
-tran_post = load("tran_post")
-linearity_post = load("linearity_post")
 MeasureError = measure.MeasureError
 
 

@@ -1,0 +1,7 @@
+# Test set-up
+
+import sys
+from pathlib import Path
+
+# The post scripts import measure by name, as they do when signoff runs them beside it.
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
