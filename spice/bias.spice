@@ -36,18 +36,18 @@ xstart_inject core_p startup vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=
 
 * NMOS unit, 4.4 uA, W = 8 um at L = 4 um, gm/ID 13 (tt table)
 xfeed_n nbias core_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xunit_n nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit_n nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PMOS unit, 4.4 uA, 0.44 uA/um at L = 8 um, gm/ID 5.5 (tt table)
 * Fed from nbias, and L = 8 um like the integrator sources and the CMFB tails it sets
-xfeed_p pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfeed_p pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xunit_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * replica of a core half branch, 2.5 PMOS units, 11 uA at tt
 * Its devices are those of the integrator's half branch and its triode device is on vc, so that
 * vcm is the level at which a unit copy carries twice its current.
 xrep_p vcm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=8 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xrep_n vcm vcm rep_s vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrep_t rep_s vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrep_n vcm vcm rep_s vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrep_t rep_s vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrep_r rep_s vss vss sky130_fd_pr__res_high_po w=0.69 l=68
 .ends bias

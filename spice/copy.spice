@@ -3,19 +3,19 @@
 
 * pair on the integrating nodes, 22 uA each at tt
 * 1.1 uA/um at L = 4 um is gm/ID 10.5 (tt table), with an 80 um2 gate for matching
-xm1 outp xp sp vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2 outn xn sn vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1 outp xp sp vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2 outn xn sn vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * triode devices on vc, each beside its own resistor
 * The resistor carries the branch current when vc is low and sets the lowest transconductance.
 * With about 0.6 V of overdrive at the tuned vc, the triode device sees 0.1 V.
-xm3 sp vc vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm4 sn vc vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3 sp vc vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm4 sn vc vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xr1 sp vss vss sky130_fd_pr__res_high_po w=0.69 l=34
 xr2 sn vss vss sky130_fd_pr__res_high_po w=0.69 l=34
 
 * sources from the replica diode, 0.45 uA/um at L = 8 um, gm/ID 5.5 (tt table, past the gm/ID 6 row)
 * Long and in strong inversion, because their mismatch and noise reach the next node directly.
-xm5 outp cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xm6 outn cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm5 outp cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm6 outn cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 .ends copy
