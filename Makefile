@@ -7,7 +7,7 @@ SIM_RUN := build/signoff/baycif.sim.tune/spec/tune/tt
 
 include mk/gmid.mk
 
-.PHONY: all sim test pytest signoff crossings offset-corners clean
+.PHONY: all sim layout layout-plot test pytest signoff crossings offset-corners clean
 
 all: gmid sim
 
@@ -16,11 +16,20 @@ sim:
 	$(SIGNOFF) sim signoff/baycif.toml tune --corner tt
 	$(PYTHON) tools/plot_response.py $(SIM_RUN)/response.txt doc/response.png
 
+# drawn integrator 1, built and never committed
+layout: build/gds/integrator1.gds
+
+build/gds/integrator1.gds: layout/integrator1.py layout/kit.py layout/mim.py
+	$(PYTHON) layout/integrator1.py --gds $@
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/gds/integrator1.gds doc/layout.png
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \
 	  $(SIGNOFF) run $$config; \

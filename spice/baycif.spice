@@ -12,11 +12,9 @@ xloops vdd vss inp inn outp outn vc inp inn m1 m1 x2p x2n x2p x2n m2 m2 x3p x3n 
 * bias
 xbias vdd vss vc nbias pbias vcm bias
 
-* integrator 1
-xint1 vdd vss vc inp inn g1p g1n m1i pbias cp1 integrator
-xcm1 vdd vss inp inn vcm m1o nbias pbias cmfb
-xc1p inp vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
-xc1n inn vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+* integrator 1, drawn
+* Its own loss copy is closed onto its nodes here, so that a testbench can open it.
+xint1 vdd vss vc inp inn g1p g1n m1o m1i inp inn a2n a2p vcm nbias pbias integrator1
 
 * integrator 2
 xint2 vdd vss vc a2p a2n g2p g2n m2i pbias cp2 integrator
@@ -31,12 +29,10 @@ xc3p a3p vss sky130_fd_pr__cap_mim_m3_1 w=84 l=84
 xc3n a3n vss sky130_fd_pr__cap_mim_m3_1 w=84 l=84
 
 * ladder, a crossed pair of outputs is a plus sign
-* -I1 and -2*I2s into integrator 1
-xk11 vdd vss vc inp inn cp1 inp inn copy
+* -2*I2s into integrator 1, whose own loss is in its cell
 xk21a vdd vss vc a2p a2n cp2 inp inn copy
 xk21b vdd vss vc a2p a2n cp2 inp inn copy
-* I1/2 and -I3/2 into integrator 2
-xk12 vdd vss vc inp inn cp1 a2n a2p halfcopy
+* -I3/2 into integrator 2, with I1/2 from the cell of integrator 1
 xk32 vdd vss vc a3p a3n cp3 a2p a2n halfcopy
 * 2*I2s and -I3 into integrator 3
 xk23a vdd vss vc a2p a2n cp2 a3n a3p copy
@@ -51,14 +47,11 @@ xrl2 ct outn vss sky130_fd_pr__res_high_po w=0.35 l=5.48
 xrd1 vdd ct vss sky130_fd_pr__res_high_po w=0.35 l=42.7
 xrd2 ct vss vss sky130_fd_pr__res_high_po w=0.35 l=42.7
 
-* estimated wire loads, removed once the layout is extracted
-cwx1p inp vss 60f
-cwx1n inn vss 60f
+* estimated wire loads of the blocks not drawn
 cwx2p a2p vss 60f
 cwx2n a2n vss 60f
 cwx3p a3p vss 60f
 cwx3n a3n vss 60f
-cwc1 cp1 vss 20f
 cwc2 cp2 vss 20f
 cwc3 cp3 vss 20f
 cwop outp vss 20f
