@@ -1,5 +1,8 @@
 Baycif full-scale testbench
 
+* Run by benches/fullscale.py.
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
 .include $ROOT/spice/baycif.spice
 .include $ROOT/benches/surroundings.spice
 
@@ -19,35 +22,11 @@ set wr_vecnames
 save v(outp) v(outn)
 .include $ROOT/benches/tune.ctl
 
-* list the devices of every integrator
-* Each device's own VDSAT is saved as a vector, so the post script judges it through the transient
-* and not at the operating point. The braces end each variable name, which would otherwise run on
-* through the dots.
-set fs_vectors = ( v(vc) v(outp) v(outn) )
-foreach stage xint1 xint2 xint3
-  foreach device xm1p xm1n xm2p xm2n xm5p xm5n xm6p xm6n
-    set fs_vectors = ( $fs_vectors @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__nfet_01v8[id] @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__nfet_01v8[vdsat] )
-  end
-  foreach device xm3p xm4p xm3n xm4n xm7
-    set fs_vectors = ( $fs_vectors @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat] )
-  end
-  foreach device xt1p xt1n xt2p xt2n xt6p xt6n
-    set fs_vectors = ( $fs_vectors @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vth] )
-  end
-end
-
-* list the devices of every copy, unit and half
-foreach stage xk11 xk21a xk21b xk12 xk32 xk23a xk23b xk33 xk3o
-  foreach device xm1 xm2
-    set fs_vectors = ( $fs_vectors @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__nfet_01v8[id] @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__nfet_01v8[vdsat] )
-  end
-  foreach device xm5 xm6
-    set fs_vectors = ( $fs_vectors @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat] )
-  end
-  foreach device xm3 xm4
-    set fs_vectors = ( $fs_vectors @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xfilter.xloops.{$stage}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vth] )
-  end
-end
+* list every device of every integrator and copy
+* The list is written by benches/fullscale.py from the netlist, so it holds the fingers of a drawn
+* cell as extracted. Each device's own VDSAT is saved as a vector, so the testbench judges it through
+* the transient and not at the operating point.
+.include $SIGNOFF_DIR/fullscale_vectors.ctl
 save $fs_vectors
 
 * read the bias of every device at the tuned vc

@@ -2,11 +2,12 @@
 
 * The ladder is opened into a chain, so that each integrator under test is driven alone while
 * it keeps the loads and node devices it has in baycif_loops. Integrators 1 and 3 feed
-* integrator 2 through its half copies, and read their own inputs from a quiet integrator q.
+* integrator 2 through their half copies, and read their own inputs from a quiet integrator q.
 * Integrator 2's copies and the opened own-loss copies of integrators 1 and 3 go into the
 * lossy load integrators l1 and l3. Every block and size follows spice/baycif.spice, and an
 * instance that stands in for a filter instance keeps its name with a suffix for its role.
-* The opened copy outputs (k11, k23, k33) reach their loads through the testbench's probes.
+* The opened copy outputs (k11 from the cell of integrator 1, k23, k33) reach their loads through
+* the testbench's probes.
 .subckt integrator_blocks vdd vss vc inp inn a2p a2n a3p a3n
 + k11p k11n k23p k23n k33p k33n l1p l1n l3p l3n
 
@@ -14,12 +15,7 @@
 xbias vdd vss vc nbias pbias vcm bias
 
 * integrator 1 under test, its own loss opened at k11p/k11n
-xint1 vdd vss vc inp inn inp inn m1 pbias cp1 integrator
-xcm1 vdd vss inp inn vcm m1 nbias pbias cmfb
-xc1p inp vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
-xc1n inn vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
-xk11 vdd vss vc inp inn cp1 k11p k11n copy
-xk12 vdd vss vc inp inn cp1 a2n a2p halfcopy
+xint1 vdd vss vc inp inn inp inn m1 m1 k11p k11n a2n a2p vcm nbias pbias integrator1
 xk21a_q vdd vss vc qp qn cpq inp inn copy
 xk21b_q vdd vss vc qp qn cpq inp inn copy
 rmix_1 inp inn 400k noisy=0
@@ -61,14 +57,11 @@ xint2_q vdd vss vc qp qn qp qn mq pbias cpq integrator
 xcm2_q vdd vss qp qn vcm mq nbias pbias cmfb
 xc2p_q qp vss sky130_fd_pr__cap_mim_m3_1 w=55.4 l=55.4
 xc2n_q qn vss sky130_fd_pr__cap_mim_m3_1 w=55.4 l=55.4
-xk11_q vdd vss vc qp qn cpq qp qn copy
+xk33_q vdd vss vc qp qn cpq qp qn copy
 
 * load integrator 1, with its own loss and the mixer
-xint1_l vdd vss vc l1p l1n l1p l1n ml1 pbias cpl1 integrator
-xcm1_l vdd vss l1p l1n vcm ml1 nbias pbias cmfb
-xc1p_l l1p vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
-xc1n_l l1n vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
-xk11_l vdd vss vc l1p l1n cpl1 l1p l1n copy
+* Its half copy also goes back to its own nodes, which leaves it a loss of 1.5 units.
+xint1_l vdd vss vc l1p l1n l1p l1n ml1 ml1 l1p l1n l1p l1n vcm nbias pbias integrator1
 rmix_l l1p l1n 400k noisy=0
 cmix_l l1p l1n 0.5p
 cinp_l l1p 0 1p
@@ -82,13 +75,10 @@ xc3n_l l3n vss sky130_fd_pr__cap_mim_m3_1 w=84 l=84
 xk33_l vdd vss vc l3p l3n cpl3 l3p l3n copy
 
 * estimated wire loads, as in baycif_loops
-cwx1p inp vss 60f
-cwx1n inn vss 60f
 cwx2p a2p vss 60f
 cwx2n a2n vss 60f
 cwx3p a3p vss 60f
 cwx3n a3n vss 60f
-cwc1 cp1 vss 20f
 cwc2 cp2 vss 20f
 cwc3 cp3 vss 20f
 cwop outp vss 20f
@@ -96,9 +86,6 @@ cwon outn vss 20f
 cwx2p_q qp vss 60f
 cwx2n_q qn vss 60f
 cwc2_q cpq vss 20f
-cwx1p_l l1p vss 60f
-cwx1n_l l1n vss 60f
-cwc1_l cpl1 vss 20f
 cwx3p_l l3p vss 60f
 cwx3n_l l3n vss 60f
 cwc3_l cpl3 vss 20f

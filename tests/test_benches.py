@@ -58,7 +58,7 @@ def test_startup_reads_a_dead_start_as_never(tmp_path):
     patch = CASES / "startup_dead_bias.patch"
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True)
     print("startup case: bias without its start-up injector, tt")
-    result = subprocess.run(["signoff", "sim", "signoff/baycif.toml", "startup", "--corner", "tt"],
+    result = subprocess.run(["signoff", "sim", "signoff/baycif.toml", "startup", "--corner", "tt", "--schematic"],
                             cwd=tmp_path, capture_output=True, text=True, timeout=600)
     print(result.stdout)
     match = re.search(r"settle_us=([-+0-9.eE]+)", result.stdout)

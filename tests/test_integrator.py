@@ -1,8 +1,6 @@
 # Integrator block bench tests
 
-import io
 import math
-from contextlib import redirect_stdout
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +8,7 @@ import pytest
 
 import integrator_post
 import measure
+import printed
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -118,15 +117,7 @@ def write_block_runs(directory, unity=(0.948e6, 1.93e6, 0.948e6), dc_gain=(12.0,
 
 
 def run_post(directory):
-    output = io.StringIO()
-    with redirect_stdout(output):
-        integrator_post.report(str(directory))
-    values = {}
-    for line in output.getvalue().splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            values[name] = float(value)
-    return values
+    return printed.figures(integrator_post.report, directory)
 
 
 @pytest.mark.parametrize("dc_gain", [150.0, -150.0])
@@ -239,9 +230,23 @@ def test_block_circuit_follows_the_filter():
 
 def test_block_circuit_holds_integrator_2_and_its_copies():
     blocks = instances(ROOT / "benches" / "integrator_blocks.spice", "integrator_blocks")
-    for name in ("xint2", "xcm2", "xc2p", "xc2n", "xk12", "xk32", "xk21a", "xk21b", "xk23a", "xk23b",
-                 "xk11", "xk33", "cwx2p", "cwx2n", "cwc2"):
+    for name in ("xint1", "xint2", "xcm2", "xc2p", "xc2n", "xk32", "xk21a", "xk21b", "xk23a", "xk23b",
+                 "xk33", "cwx2p", "cwx2n", "cwc2"):
         assert name in blocks, f"{name} is missing"
     # integrator 2's copies read its nodes and its own replica
     for name in ("xk21a", "xk21b", "xk23a", "xk23b"):
         assert blocks[name][4:7] == ["a2p", "a2n", "cp2"]
+
+
+def test_block_circuit_tests_the_drawn_integrator_1():
+    """Integrator 1 under test is the drawn cell, its loss copy opened and its half copy into integrator 2."""
+    filter_instances = instances(ROOT / "spice" / "baycif.spice", "baycif_loops")
+    blocks = instances(ROOT / "benches" / "integrator_blocks.spice", "integrator_blocks")
+    cell = instances(ROOT / "spice" / "integrator1.spice", "integrator1")
+    print(f"integrator 1 holds {len(cell)} instances")
+    assert {"xcore", "xcm", "xloss", "xhalf"} <= set(cell)
+    assert filter_instances["xint1"][-1] == blocks["xint1"][-1] == "integrator1"
+    # ports: vdd vss vc xp xn gp gn cmo cmi lp ln hp hn vcm nbias pbias
+    assert blocks["xint1"][4:14] == ["inp", "inn", "inp", "inn", "m1", "m1", "k11p", "k11n", "a2n", "a2p"]
+    assert filter_instances["xint1"][10:14] == ["inp", "inn", "a2n", "a2p"]
+    assert not [name for name in blocks if name.split("_")[0] in ("xk11", "xk12", "xcm1", "xc1p", "xc1n")]

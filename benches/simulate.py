@@ -1,0 +1,44 @@
+"""Baycif command testbench runs"""
+
+import os
+import re
+import subprocess
+
+import measure
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# ngspice goes on after many errors, so its log is read as well as its exit code.
+ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
+                   r"no such vector|unable to open|could not find|cannot read|too (few|many) parameters|"
+                   r"undefined parameter|is not a valid", re.I)
+
+
+class SimulationError(measure.MeasureError):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise SimulationError(f"{name} is not set; run this testbench through signoff")
+    return value
+
+
+def run(deck, directory, log_name):
+    """Run one deck in the run folder, with $ROOT and $SIGNOFF_DIR set for its includes."""
+    environment = dict(os.environ, ROOT=ROOT, SIGNOFF_DIR=os.path.abspath(directory))
+    log_path = os.path.join(directory, log_name)
+    with open(log_path, "w") as log:
+        try:
+            done = subprocess.run(["ngspice", "-b", os.path.join(ROOT, deck)], cwd=directory, env=environment,
+                                  stdout=log, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise SimulationError(f"ngspice could not start: {error}") from None
+    with open(log_path, errors="replace") as log:
+        text = log.read()
+    errors = [line for line in text.splitlines() if ERROR.search(line)]
+    if done.returncode != 0 or errors:
+        shown = "; ".join(line.strip() for line in errors[:3]) or "no error line"
+        raise SimulationError(f"{deck} failed (exit {done.returncode}): {shown}; see {log_path}")
+    return text
