@@ -109,8 +109,12 @@ Findings on the first plan
      - An integrator bench without its next stage breaks the loading rule, and one drawn cell
        cannot serve integrators with 1.5 and 2.5 copies.
      - minor
-     - Integrator 1 with its copies and CMFB is the cell to draw, loaded by a next-stage input.
-     - Not built yet, listed in ``signoff/pending``.
+     - Integrator 1 with its own unit and half copies, its CMFB and its capacitors is drawn as
+       the cell ``integrator1``. The ``ugf`` bench loads its loss copy with an input like
+       integrator 1's and its half copy with an input like integrator 2's, in the extracted run
+       and in the schematic run alike.
+     - ``ugf`` bench in ``signoff/integrator1.toml`` and ``signoff/baycif.toml``, every corner
+       (2.48% to 2.72%, extracted against schematic).
    * - DR-12
      - A bisection that never leaves its window cannot fail, and a failed ``meas`` keeps a stale
        value.
@@ -163,9 +167,10 @@ Cases of the second review
      - A signed percentage error passes an extracted integrator or a model that is far too
        slow.
      - serious
-     - ``err_pct`` and ``f3db_err_pct`` are to be magnitudes. Both benches are not built yet,
-       and the rule is written in their pending rows.
-     - ``signoff/pending``.
+     - ``err_pct`` and ``f3db_err_pct`` are magnitudes. ``err_pct`` is built, and its code is
+       tested with a slow cell and a fast one. The model bench is not built yet, and the rule is
+       written in its pending row.
+     - ``tests/test_ugf.py``; ``signoff/pending`` for the model.
 
 Review of the first cut
 -----------------------
@@ -266,8 +271,10 @@ Review of the revised plan
    * - RV-3
      - A drawn cell that holds integrator 1's own loss copy never reaches unity gain.
      - serious
-     - The drawn cell will bring its loss copy's outputs out to ports. Not drawn yet.
-     - ``ugf`` bench, listed in ``signoff/pending``.
+     - The cell brings its loss copy's outputs out to ports (``lp``, ``ln``), and
+       ``spice/baycif.spice`` closes them onto the integrating nodes. The ``ugf`` bench leaves
+       them open into a next-stage input and reads gm/(2 pi C1).
+     - ``ugf`` bench, every corner.
    * - RV-4
      - Integrator 2 run open in a block bench saturates under mismatch.
      - serious

@@ -139,6 +139,42 @@ tails came from separate mirrors. The rebuilt output copy passes only the differ
 and the centre tap sits on a 2 x 43 kOhm divider. The output common mode is within 28 mV of half
 the supply at every corner.
 
+Drawn integrator 1
+------------------
+
+The drawing was checked in pieces before the whole cell, with ``signoff run`` of scratch analog
+configurations (``--only drc,lvs,pex``). These are the failures met on the way.
+
+* The first gate heads held their licon row 0.19 um from the diffusion, as the kit's own NMOS
+  drawing does. On a PMOS, Magic asks 0.235 um (licon.9 with psdm.5a). The head is now 0.49 um
+  long with its licon row 0.24 um from the diffusion, on both kinds.
+* Taps 0.34 um high left 0.085 um of tap round their licons, against 0.12 um (licon.7), and the li
+  over them ended less than 0.08 um past the last licon (li.5). The taps are 0.41 um high and their
+  contacts start 0.12 um in from the ends.
+* PMOS fingers 15 um wide put the far edge of the diffusion more than 15 um from the well tap
+  (LU.3, Magic). The core's PMOS sources are 12 fingers of 10 um.
+* Magic counts met4 over met3 inside a MIM unit as wiring capacitance (84 aF/um2), although the
+  capm plate lies between them. With a full met4 plate on each unit the array alone put 584 fF of
+  wiring on each of integrator 1's nodes. A 2 um met4 strap over two via3 columns on each unit cuts
+  it to 124 fF. A checkerboard of units coupled the two nodes by 110 fF through its met4 ties, so
+  each column of units now holds one node (16.9 fF between the nodes).
+* The first extraction gave f_u2/f_u1 = 2.132 at tt (``integrator``, limit 2.097). The 5 um NMOS
+  fingers fall in another width range of the kit's model than the 10 um and 20 um devices of the
+  schematic, and four 5 um fingers carry 4.5% less current than one 20 um device at the same bias
+  (operating point of single devices at tt). Every device of the schematics now gives its finger
+  count with ``nf``, so integrators 2 and 3 are simulated as they would be drawn. The ratio is
+  2.022 at tt with integrator 1 extracted.
+* With every device written in its fingers, the trim sinks and the CMFB's mirror load became
+  1.2 um fingers, whose VGS is higher. At fs the CMFB output then sat at 0.846 V, which left the
+  error pair 0.14 V of VSD against 0.15 V of VDSAT, and every CMFB loop had only -0.19 dB to
+  0.88 dB of gain at 1 kHz (``make crossings``, loops at fs, integrator 1 extracted). The trim sinks
+  and the mirror load are now LVT devices of 4.8 um / 8 um in two fingers, at the same gm/ID 8. The
+  CMFB output sits at 0.71 V at fs, the error pair keeps 0.27 V of VSD, and the CMFB margins are
+  104 deg to 120 deg there.
+* The drawn wiring adds about 0.33 pF to each integrating node of integrator 1 (extracted netlist,
+  with the 21 fF between the nodes counted twice). The MIM units were cut from 19.89 um to 19.63 um
+  square to hold the node at the 12.85 pF of the plan.
+
 Planted faults that did not serve
 ---------------------------------
 

@@ -33,7 +33,7 @@ realise each of the four terms of the specification.
 | complementary input pairs in mutual feedback | In each half of `spice/integrator.spice` a PMOS source (`xm3p`) feeds the input branch `xm1p`, whose NMOS is diode-connected on the integrating node through `gp`. A second branch (`xm4p` over `xm2p`) has its NMOS gate on the other half's node, so its negative conductance cancels the input branch's conductance in differential mode and doubles it in common mode. |
 | an NMOS cascode held in triode | Under every NMOS, in the core, the replica pair and every copy, an LVT NMOS with its gate on `vc` (`xt1p`, `xt2p`, `xt6p`, and `xm3`, `xm4` of the copies) degenerates it and sets the branch transconductance. A res_high_po resistor beside each triode device carries the branch current when `vc` is low. |
 | about two saturation voltages | Every branch from `vdd` to `vss` is a PMOS and an NMOS in saturation over the triode device. No tail sits under a copy. |
-| a fixed capacitor | MIM capacitors on the integrating nodes (`xc1p` to `xc3n` in `spice/baycif.spice`), with no switched banks. |
+| a fixed capacitor | MIM capacitors on the integrating nodes (the 2 x 16 units `xcp1` to `xcn16` of `spice/integrator1.spice`, and `xc2p` to `xc3n` in `spice/baycif.spice`), with no switched banks. |
 
 A copy is a pair of such branches whose NMOS gates sit on the integrating nodes and whose drains
 feed the next integrating node. Its PMOS sources mirror the diode `xm7` of the integrator it reads,
@@ -45,11 +45,17 @@ output conductance on the node and integrator 2 keeps its DC gain.
 
 The impedance is scaled up by 1.5 from the first plan, so the integrating nodes swing about 0.14 V
 per side at full scale. A unit copy is designed for 89.25 uS against 15 pF of half-circuit
-capacitance on integrators 1 and 3 and 7.37 pF on integrator 2. The MIM capacitors are 12.8 pF per
-side on integrator 1 (the mixer adds 2 pF), 14.1 pF on integrator 3 and 6.1 pF on integrator 2, and
-the gate capacitance on each node makes up the rest. The tuning search sets the ratio of
-transconductance to capacitance, and at tt a unit copy then gives about 94 uS. Every branch carries
-at least 1.5 times the peak current of the state it reads at 20 uA peak input, at every corner.
+capacitance on integrators 1 and 3 and 7.37 pF on integrator 2. The MIM capacitors are 12.5 pF per
+side on integrator 1, with 0.33 pF of drawn wiring (the mixer adds 2 pF), 14.1 pF on integrator 3
+and 6.1 pF on integrator 2, and the gate capacitance on each node makes up the rest. The tuning
+search sets the ratio of transconductance to capacitance, and at tt a unit copy then gives about
+94 uS. Every branch carries at least 1.5 times the peak current of the state it reads at 20 uA
+peak input, at every corner.
+
+Every transistor of the schematics gives the number of fingers it is drawn with (`nf`), in the
+drawn integrator 1 and in integrators 2 and 3 alike. A narrow finger falls in another width range
+of the kit's model, and four 5 um fingers carry 4.5% less current than one 20 um device at the
+same bias.
 
 Each integrator has its own CMFB. Source followers on the integrating nodes drive a 2 x 100 kOhm
 res_high_po sense, and a PMOS error pair with a mirror load compares the sense with `vcm` through
@@ -68,6 +74,7 @@ move by about 4% over the corners.
 | unit copy | spice/copy.spice | vdd vss vc xp xn cp outp outn | 44 uA |
 | half copy | spice/halfcopy.spice | vdd vss vc xp xn cp outp outn | 22 uA |
 | CMFB | spice/cmfb.spice | vdd vss xp xn vcm cmc nbias pbias | 21 uA |
+| integrator 1, drawn: core, CMFB, own copy, half copy, capacitors | spice/integrator1.spice | vdd vss vc xp xn gp gn cmo cmi lp ln hp hn vcm nbias pbias | 161 uA |
 | top, with the 21 uA output divider | spice/baycif.spice | vdd vss inp inn outp outn vc | 683 uA |
 
 The top level `baycif` joins the loops of `baycif_loops`, which brings the core loops (the
@@ -90,51 +97,119 @@ integrator 1. The filter is designed for a current output of at least 400 kOhm d
 0.5 pF across the pins and 1 pF from each pin to ground. The ADC is expected to load each output
 with about 1 pF.
 
+## Layout
+
+Integrator 1 is drawn as the cell `integrator1` (schematic in spice/integrator1.spice): its core,
+its CMFB, its own unit copy, its half copy to integrator 2 and its 2 x 16 MIM units. The cell
+brings its own copy's outputs out to `lp` and `ln`, which the top level closes onto the
+integrating nodes, so that a testbench can open integrator 1's loss. `layout/integrator1.py` draws
+the cell with gdstk from the kit's layers and rules (`layout/kit.py`), and `layout/mim.py` draws
+the capacitor array. The GDS is built into build/gds/ and is never committed.
+
+![Integrator 1 layout](doc/layout.png)
+
+The cell is 290.0 um x 282.7 um, 81,989 um2 (`signoff run signoff/integrator1.toml`). The
+transistors sit in five rows of fingers above the poly resistors, and the MIM array is at the
+bottom. Each group of fingers is a common-centroid pattern with a dummy finger at each end, so
+every device has its centroid at the middle of its group. The triode devices on `vc` follow the
+pattern of the pairs they degenerate finger for finger. The MIM units stand in eight columns of
+four, one node a column in the order xp xn xn xp xn xp xp xn, and each unit is tied on a 2 um met4
+strap. The wiring is straight. Each finger's source, drain and gate strip runs up on met1 to its
+own met2 track above the row, and every net that leaves a row runs on its own met3 column of the
+spine at the left, where the ports are labelled. `tests/test_layout.py` checks every pattern for a
+common centroid and the GDS for one label on metal for each port.
+
+| port | use |
+|---|---|
+| vdd, vss | supplies |
+| vc | control voltage |
+| xp, xn | integrating nodes, the filter's `inp` and `inn` |
+| gp, gn | gates of the input branches, tied to `xp` and `xn` at the top level |
+| cmo, cmi | CMFB output and the trim sinks' gates, tied together at the top level |
+| lp, ln | outputs of integrator 1's own loss copy, tied to `xp` and `xn` at the top level |
+| hp, hn | outputs of the half copy, into integrator 2's nodes (`a2n`, `a2p`) |
+| vcm, nbias, pbias | from the bias block |
+
+`signoff run signoff/integrator1.toml` checks DRC in KLayout's deck and in Magic, LVS in netgen,
+and runs the `ugf` bench on Magic's capacitance extraction at every corner. The `ugf` bench drives
+the extracted cell and its schematic side by side at `vc` = 1.09 V, each with its loss opened into
+a next-stage input, and prints the difference of their unity-gain frequencies. Its last run read
+SIGNOFF PASS, with 2607 fF of wiring capacitance and the drawn cell 2.48% to 2.72% slow. The drawn
+wiring adds about 0.33 pF to each integrating node, and the MIM units are cut to 19.63 um so that
+the extracted node holds the 12.85 pF of the plan. `signoff/baycif.toml` gives the cell its
+layout, so every filter testbench simulates integrator 1 as extracted.
+
+The table sets the extracted filter (`signoff run signoff/baycif.toml`, and `make offset-corners`
+for the offset at ss_cold and ff_hot, integrator 1 extracted) against its schematic
+(`signoff sim signoff/baycif.toml BENCHES --schematic` at the three corners). The schematic lacks
+integrator 1's drawn wiring, so it reads f_u2/f_u1 about 2% low and misses that row at ff_hot by
+0.2%.
+
+| row | tt extracted | tt schematic | ss_cold extracted | ss_cold schematic | ff_hot extracted | ff_hot schematic |
+|---|---|---|---|---|---|---|
+| tuned `vc` | 1.092 V | 1.076 V | 1.102 V | 1.089 V | 1.063 V | 1.042 V |
+| ripple | 0.97 dB | 0.99 dB | 0.96 dB | 0.98 dB | 0.99 dB | 1.00 dB |
+| attenuation at 10 MHz | 49.2 dB | 49.3 dB | 49.6 dB | 49.6 dB | 48.9 dB | 49.0 dB |
+| offset sigma, 30 samples | 198 nA | 236 nA | 223 nA | 270 nA | 180 nA | 211 nA |
+| input noise | 13.8 nA | 13.7 nA | | 13.2 nA | | 14.4 nA |
+| core loop margin, integrator 1 | 103 deg | 102 deg | 101 deg | 101 deg | 105 deg | 105 deg |
+| CMFB margin, integrator 1 | 101 deg | 102 deg | 106 deg | 107 deg | 98 deg | 98 deg |
+| headroom at 20 uA peak | 338 mV | 330 mV | 310 mV | 305 mV | 253 mV | 244 mV |
+| THD at 20 uA peak, 1.8 MHz | -49.2 dB | -49.2 dB | -48.7 dB | -48.7 dB | -49.6 dB | -49.5 dB |
+| f_u2/f_u1 (limits 1.975 to 2.097) | 2.019 | 1.979 | 2.026 | 1.987 | 2.013 | 1.972 |
+
+To rebuild the layout and check it, run `make layout` (or `make layout-plot`, which also redraws
+doc/layout.png) and then `signoff run signoff/integrator1.toml`. `signoff extract
+signoff/integrator1.toml integrator1` writes the extracted netlist to build/extracted/.
+
 ## Results
 
-Every figure below comes from `signoff run signoff/baycif.toml` on the schematic (kit devices,
-junction areas and estimated wire loads, no layout). Each testbench tunes `vc` to 2.1 MHz first.
+Every figure below comes from `signoff run signoff/baycif.toml` with integrator 1 extracted from
+its layout (Magic's capacitance extraction) and the other blocks from their schematics (kit
+devices, junction areas and estimated wire loads). Each testbench tunes `vc` to 2.1 MHz first.
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V,
 85 C, res and cap low).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| tuned `vc` | 0.5 V to 1.4 V | 1.040 V | 1.036 V | 1.026 V |
+| tuned `vc` | 0.5 V to 1.4 V | 1.092 V | 1.102 V | 1.063 V |
 | -3 dB frequency | 2.09 MHz to 2.11 MHz | 2.100 MHz | 2.100 MHz | 2.100 MHz |
-| ripple to 1.92 MHz | at most 1.5 dB | 0.99 dB | 0.98 dB | 1.00 dB |
-| attenuation at 10 MHz | at least 35 dB | 49.3 dB | 49.6 dB | 49.0 dB |
-| input offset, sigma of 30 samples | at most 400 nA | 202 nA | | |
-| input noise, 1 kHz to 2.1 MHz | at most 20 nA rms | 14.3 nA | |  |
+| ripple to 1.92 MHz | at most 1.5 dB | 0.97 dB | 0.96 dB | 0.99 dB |
+| attenuation at 10 MHz | at least 35 dB | 49.2 dB | 49.6 dB | 48.9 dB |
+| input offset, sigma of 30 samples | at most 400 nA | 198 nA | | |
+| input noise, 1 kHz to 2.1 MHz | at most 20 nA rms | 13.8 nA | |  |
 | power | at most 1.5 mW | 1.23 mW | |  |
-| start-up, worse of 10 us and 1 ms ramps | at most 20 us | 3.57 us | 6.07 us | 1.93 us |
-| CMFB phase margin, integrators 1, 2, 3 | at least 45 deg | 104, 121, 101 | 107, 126, 105 | 104, 119, 102 |
-| core loop phase margin, integrators 1, 2, 3 | at least 45 deg | 103, 66, 107 | 101, 69, 105 | 105, 63, 110 |
-| 500 kHz tone, two-tone transient | -1.5 dB to 0.5 dB | -0.45 dB | -0.46 dB | -0.45 dB |
+| start-up, worse of 10 us and 1 ms ramps | at most 20 us | 2.85 us | 4.55 us | 1.41 us |
+| CMFB phase margin, integrators 1, 2, 3 | at least 45 deg | 101, 116, 99 | 106, 121, 104 | 98, 113, 96 |
+| core loop phase margin, integrators 1, 2, 3 | at least 45 deg | 103, 65, 107 | 101, 68, 104 | 105, 62, 110 |
+| 500 kHz tone, two-tone transient | -1.5 dB to 0.5 dB | -0.46 dB | -0.47 dB | -0.45 dB |
 | 10 MHz tone, two-tone transient | at most -35 dB | -49.4 dB | -49.8 dB | -49.1 dB |
-| 20 uA peak at 500 kHz | -1.5 dB to 0.5 dB | -0.46 dB | |  |
-| THD at 14 uA peak, 500 kHz (stretch) | at most -40 dB | -53.6 dB | |  |
-| output common mode against vdd/2 | within 50 mV | -14 mV | -28 mV | -4 mV |
-| common mode from either rail, settled | at most 20 us | 7.4 us | 8.6 us | 6.7 us |
-| 10 uA common-mode pulse, recovery | at most 5 us | 3.1 us | 4.1 us | 2.5 us |
-| headroom at 20 uA peak, 1.8 to 2.2 MHz | at least 50 mV | 332 mV | 307 mV | 247 mV |
+| 20 uA peak at 500 kHz | -1.5 dB to 0.5 dB | -0.47 dB | |  |
+| THD at 14 uA peak, 500 kHz (stretch) | at most -40 dB | -53.7 dB | |  |
+| drawn integrator 1 against its schematic, f_u | at most 5% | 2.56% | 2.48% | 2.72% |
+| output common mode against vdd/2 | within 50 mV | 3 mV | -5 mV | 9 mV |
+| common mode from either rail, settled | at most 20 us | 6.8 us | 7.5 us | 6.2 us |
+| 10 uA common-mode pulse, recovery | at most 5 us | 2.6 us | 3.1 us | 2.2 us |
+| headroom at 20 uA peak, 1.8 to 2.2 MHz | at least 50 mV | 338 mV | 310 mV | 253 mV |
 | least branch current over its bias, same tones | at least 0.333 | 0.46 | 0.45 | 0.48 |
-| triode Vds over its overdrive, same tones | at most 0.5 | 0.29 | 0.28 | 0.30 |
-| THD at 20 uA peak, 1.8 MHz | at most -40 dB | -49.1 dB | -48.5 dB | -49.5 dB |
-| integrator 2 DC gain (block bench) | at least 40 dB | 61.6 dB | 61.7 dB | 56.9 dB |
-| integrator 2 excess phase at 1.93 MHz (block bench) | at most 0.5 deg | 0.05 deg | 0.04 deg | 0.05 deg |
-| f_u2/f_u1 (block bench) | 1.975 to 2.097 | 2.029 | 2.027 | 2.032 |
-| least loop margin at vc = 0.5 V and 1.4 V | at least 45 deg | 85, 62 | 90, 64 | 77, 59 |
+| triode Vds over its overdrive, same tones | at most 0.5 | 0.26 | 0.25 | 0.27 |
+| THD at 20 uA peak, 1.8 MHz | at most -40 dB | -49.2 dB | -48.7 dB | -49.6 dB |
+| integrator 2 DC gain (block bench) | at least 40 dB | 59.2 dB | 58.6 dB | 56.1 dB |
+| integrator 2 excess phase at 1.93 MHz (block bench) | at most 0.5 deg | 0.09 deg | 0.08 deg | 0.08 deg |
+| f_u2/f_u1 (block bench) | 1.975 to 2.097 | 2.019 | 2.026 | 2.013 |
+| least loop margin at vc = 0.5 V and 1.4 V | at least 45 deg | 83, 61 | 87, 64 | 77, 59 |
 
 The rows from the output common mode down are the project's own, from its design review
 (doc/design_review.rst). The differential core loop cancels to a residual far below 0 dB, which
-cannot encircle -1, so the internal-loop rows read the common-mode drive. The extracted integrator,
-the model and the other parts not built yet are listed in `signoff/pending`, and the design
+cannot encircle -1, so the internal-loop rows read the common-mode drive. The full-scale rows read
+every device of every integrator and copy, integrator 1's extracted fingers each on its own. The
+model and the datasheet are not built yet and are listed in `signoff/pending`, and the design
 failures met so far are in doc/failures.rst.
 
 Outside CI, `make crossings` runs the shortest benches at the crossings of the ranges
 (doc/crossings.rst) and `make offset-corners` draws the 30 offset samples at ss_cold and ff_hot
-(doc/offset_corners.rst). Every row held at every crossing in the last run, and the offset sigma
-was 231 nA at ss_cold and 180 nA at ff_hot (schematic).
+(doc/offset_corners.rst), both with integrator 1 extracted. Every row held at every crossing in
+the last run, and the offset sigma was 223 nA at ss_cold and 180 nA at ff_hot.
 
 ![Tuned response at tt, schematic](doc/response.png)
 
@@ -143,14 +218,16 @@ as generated.
 
 ## Use
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, Python 3 with NumPy, pytest and matplotlib,
-and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout, Python 3 with NumPy,
+pytest, matplotlib and gdstk, and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is
 signed off. While items stand in `signoff/pending`, the last line reads SIGNOFF OPEN.
 
 | command | what it does |
 |---|---|
 | `make sim` | tunes the filter at tt, prints the tuning figures and writes doc/response.png |
-| `make test` | builds the gm/ID tables, runs pytest on the project's measurement code, then `signoff run` on every configuration in signoff/ |
+| `make layout` | draws integrator 1 into build/gds/integrator1.gds |
+| `make layout-plot` | draws it and writes doc/layout.png |
+| `make test` | builds the gm/ID tables, runs pytest on the project's measurement and layout code, draws integrator 1, then runs `signoff run` on every configuration in signoff/ |
 | `make gmid` | builds the gm/ID tables of the four MOS devices at four corners into build/gmid/ |
 | `make crossings` | runs tune, loops, startup, cmrails and fullscale at the crossings of mk/crossings.toml and writes doc/crossings.rst |
 | `make offset-corners` | runs the 30 offset samples at ss_cold and ff_hot and writes doc/offset_corners.rst |
@@ -163,9 +240,10 @@ signed off. While items stand in `signoff/pending`, the last line reads SIGNOFF 
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit for each block, and the top level |
+| layout/ | the gdstk script of integrator 1 (`integrator1.py`), its capacitor array (`mim.py`), the kit's layers and shapes (`kit.py`) and the layout plot (`plot.py`) |
 | benches/ | ngspice testbenches, their shared surroundings, the shared tuning search (`tune.ctl`) and loop breaking (`loops.ctl`), the integrator block circuit, and the post scripts with their measurement code (`measure.py`) |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| signoff/ | the sign-off configurations of the filter and of the drawn integrator 1, the locked limits and the open items |
 | mk/ | the gm/ID make rules and the crossings configuration |
 | tools/ | gm/ID table builder, the response plot and the generators of the crossings and offset tables |
-| tests/ | pytest for the measurement code, the benches and the tables, test inputs in tests/cases/, the planted fault in tests/faults/ |
-| doc/ | design review, design failures, the crossings and offset tables and the response plot |
+| tests/ | pytest for the measurement code, the benches, the tables and the layout script, test inputs in tests/cases/, the planted faults in tests/faults/ |
+| doc/ | design review, design failures, the crossings and offset tables, the response plot and the layout plot |
