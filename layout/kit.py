@@ -60,26 +60,26 @@ def rect(cell, layer, x0, y0, x1, y1):
     return (x0, y0, x1, y1)
 
 
-def cut_row(cell, layer, x0, x1, yc, size, space):
-    """Cuts of one size along x, centred in [x0, x1] at height yc; returns their count."""
+def cut_row(cell, layer, x0, x1, yc, size, space, vertical=False):
+    """Cuts of one size along x, centred in [x0, x1] at height yc; returns their count.
+
+    With vertical, the cuts run along y instead, x0 and x1 are y limits and yc is the x centre.
+    """
     n = max(1, int(math.floor((x1 - x0 - size) / (size + space))) + 1)
     span = n * size + (n - 1) * space
-    xs = x0 + (x1 - x0 - span) / 2
+    start = x0 + (x1 - x0 - span) / 2
     for i in range(n):
-        cx = snap(xs + i * (size + space))
-        rect(cell, layer, cx, yc - size / 2, cx + size, yc + size / 2)
+        c = snap(start + i * (size + space))
+        if vertical:
+            rect(cell, layer, yc - size / 2, c, yc + size / 2, c + size)
+        else:
+            rect(cell, layer, c, yc - size / 2, c + size, yc + size / 2)
     return n
 
 
 def cut_col(cell, layer, y0, y1, xc, size, space):
     """Cuts of one size along y, centred in [y0, y1] at x = xc; returns their count."""
-    n = max(1, int(math.floor((y1 - y0 - size) / (size + space))) + 1)
-    span = n * size + (n - 1) * space
-    ys = y0 + (y1 - y0 - span) / 2
-    for i in range(n):
-        cy = snap(ys + i * (size + space))
-        rect(cell, layer, xc - size / 2, cy, xc + size / 2, cy + size)
-    return n
+    return cut_row(cell, layer, y0, y1, xc, size, space, vertical=True)
 
 
 def via(cell, x, y, lo, hi):

@@ -232,7 +232,7 @@ signed off. While items stand in `signoff/pending`, the last line reads SIGNOFF 
 | `make crossings` | runs tune, loops, startup, cmrails and fullscale at the crossings of mk/crossings.toml and writes doc/crossings.rst |
 | `make offset-corners` | runs the 30 offset samples at ss_cold and ff_hot and writes doc/offset_corners.rst |
 
-`.ci/run` installs what it uses and calls `make test`. One `signoff run` takes about a minute on
+`.ci/run` installs what it uses and calls `make test`. The whole of it takes about two minutes on
 8 cores.
 
 ## Files
