@@ -1,11 +1,9 @@
 # Full-scale bench tests
 
-import io
 import os
 import re
 import subprocess
 import sys
-from contextlib import redirect_stdout
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +11,7 @@ import pytest
 
 import fullscale
 import measure
+import runs
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -131,16 +130,7 @@ def write_run(directory, found, plants=None, **tone_options):
 
 
 def run_post(directory, found):
-    output = io.StringIO()
-    with redirect_stdout(output):
-        fullscale.report(str(directory), found)
-    text = output.getvalue()
-    values = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            values[name] = float(value)
-    return values, text
+    return runs.output(lambda folder: fullscale.report(folder, found), directory)
 
 
 # window extremes

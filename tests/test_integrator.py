@@ -8,7 +8,7 @@ import pytest
 
 import integrator_post
 import measure
-import printed
+import runs
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -97,15 +97,7 @@ def write_drive(path, k, gain, servo=0.0):
         f"i(vservo{k}p)": servo + 0 * gain, f"i(vservo{k}n)": -servo + 0 * gain,
         f"i({PROBES[k]}p)": -gain * node, f"i({PROBES[k]}n)": gain * node,
     }
-    with open(path, "w") as handle:
-        header = ["frequency"]
-        table = [FREQ]
-        for name, values in columns.items():
-            header += [name, name]
-            table += [np.real(values), np.imag(values)]
-        handle.write(" ".join(header) + "\n")
-        for row in np.array(table).T:
-            handle.write(" ".join(f"{value:.15e}" for value in row) + "\n")
+    runs.write_wrdata(path, "frequency", FREQ, columns)
 
 
 def write_block_runs(directory, unity=(0.948e6, 1.93e6, 0.948e6), dc_gain=(12.0, 150.0, 150.0),
@@ -117,7 +109,7 @@ def write_block_runs(directory, unity=(0.948e6, 1.93e6, 0.948e6), dc_gain=(12.0,
 
 
 def run_post(directory):
-    return printed.figures(integrator_post.report, directory)
+    return runs.figures(integrator_post.report, directory)
 
 
 @pytest.mark.parametrize("dc_gain", [150.0, -150.0])

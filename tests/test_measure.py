@@ -1,11 +1,9 @@
 # Bench measurement tests
 
-import io
 import math
 import shutil
 import subprocess
 import sys
-from contextlib import redirect_stdout
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +13,7 @@ import linearity_post
 import loops_post
 import measure
 import noise_post
+import runs
 import tran_post
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,41 +22,6 @@ MeasureError = measure.MeasureError
 
 
 # helpers
-
-def write_wrdata(path, scale_name, scale, columns):
-    """Write named columns as wrdata does, complex ones as two columns."""
-    header = [scale_name]
-    table = [np.real(scale)]
-    for name, values in columns.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            header += [name, name]
-            table += [values.real, values.imag]
-        else:
-            header.append(name)
-            table.append(values)
-    with open(path, "w") as handle:
-        handle.write(" ".join(header) + "\n")
-        for row in np.array(table).T:
-            handle.write(" ".join(f"{value:.15e}" for value in row) + "\n")
-    return path
-
-
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            values[name] = float(value)
-    return values
-
-
-def run_post(module, directory):
-    output = io.StringIO()
-    with redirect_stdout(output):
-        module.report(str(directory))
-    return figures(output.getvalue())
-
 
 def two_pole(freq, gain, pole1, pole2):
     s = 1j * freq
@@ -96,7 +60,7 @@ FREQ = np.logspace(3, 10, 351)
 
 def test_read_wrdata_real_and_complex(tmp_path):
     print("reading a mixed wrdata file")
-    path = write_wrdata(tmp_path / "mixed.txt", "frequency", [1e3, 2e3],
+    path = runs.write_wrdata(tmp_path / "mixed.txt", "frequency", [1e3, 2e3],
                         {"v(a)": np.array([1 + 2j, 3 - 4j]), "onoise": np.array([5.0, 6.0])})
     columns = measure.read_wrdata(path)
     assert np.allclose(columns["v(a)"], [1 + 2j, 3 - 4j])
@@ -126,10 +90,10 @@ def test_read_wrdata_missing_and_garbled_case(tmp_path):
 
 
 def test_transimpedance_sign_and_type(tmp_path):
-    path = write_wrdata(tmp_path / "zdc.txt", "frequency", [1e3],
+    path = runs.write_wrdata(tmp_path / "zdc.txt", "frequency", [1e3],
                         {"v(outp)": np.array([3000 - 1j]), "v(outn)": np.array([-3000 + 1j])})
     assert measure.transimpedance(path) == pytest.approx(6000 - 2j)
-    flat = write_wrdata(tmp_path / "flat.txt", "time", [0.0], {"v(outp)": [1.0], "v(outn)": [0.0]})
+    flat = runs.write_wrdata(tmp_path / "flat.txt", "time", [0.0], {"v(outp)": [1.0], "v(outn)": [0.0]})
     with pytest.raises(MeasureError):
         measure.transimpedance(flat)
 
@@ -320,8 +284,8 @@ def write_loop_runs(directory, prefix, gain, probes):
         (receive_name,), (drive_name,), (probe_name,) = probes
         voltages = {receive_name: v_receive, drive_name: v_drive}
         currents = {probe_name: -i_receive}
-    write_wrdata(directory / f"{prefix}_v.txt", "frequency", FREQ, voltages)
-    write_wrdata(directory / f"{prefix}_i.txt", "frequency", FREQ, currents)
+    runs.write_wrdata(directory / f"{prefix}_v.txt", "frequency", FREQ, voltages)
+    runs.write_wrdata(directory / f"{prefix}_i.txt", "frequency", FREQ, currents)
 
 
 def write_loops_folder(directory, margins):
@@ -352,7 +316,7 @@ def test_loops_post_reports_the_lower_drive(tmp_path, lower):
         poles[(k, other)] = 1e9 * k
         poles[(k, "cmfb")] = 3e8 * k
     expected = write_loops_folder(tmp_path, poles)
-    values = run_post(loops_post, tmp_path)
+    values = runs.figures(loops_post.report, tmp_path)
     for k in (1, 2, 3):
         assert expected[(k, lower)] < expected[(k, other)] - 5
         assert values[f"pm_int{k}_deg"] == pytest.approx(expected[(k, lower)], abs=0.3)
@@ -366,7 +330,7 @@ def test_loops_post_least_margin_in_either_place(tmp_path, worst):
     poles = {(k, mode): 1e9 for k in (1, 2, 3) for mode in ("dm", "cm", "cmfb")}
     poles[worst] = 5e7
     expected = write_loops_folder(tmp_path, poles)
-    values = run_post(loops_post, tmp_path)
+    values = runs.figures(loops_post.report, tmp_path)
     assert expected[worst] < min(value for key, value in expected.items() if key != worst) - 5
     assert values["pm_least_deg"] == pytest.approx(expected[worst], abs=0.3)
 
@@ -379,7 +343,7 @@ def test_loops_post_takes_a_cancelled_differential_loop_as_stable(tmp_path):
         drive = ["v(inp)", "v(inn)"] if k == 1 else [f"v(a{k}p)", f"v(a{k}n)"]
         write_loop_runs(tmp_path, f"loops_int{k}_dm", 1e-3 / (1 + 1j * FREQ / 1e6),
                         ([f"v(g{k}p)", f"v(g{k}n)"], drive, [f"i(vint{k}p)", f"i(vint{k}n)"]))
-    values = run_post(loops_post, tmp_path)
+    values = runs.figures(loops_post.report, tmp_path)
     for k in (1, 2, 3):
         assert values[f"pm_int{k}_deg"] == pytest.approx(expected[(k, "cm")], abs=0.3)
 
@@ -390,14 +354,14 @@ def test_loops_post_fails_when_a_common_mode_loop_never_crosses(tmp_path):
     write_loop_runs(tmp_path, "loops_cm2", 0.3 / (1 + 1j * FREQ / 1e6),
                     (["v(m2i)"], ["v(m2o)"], ["i(vcm2)"]))
     with pytest.raises(MeasureError):
-        run_post(loops_post, tmp_path)
+        runs.figures(loops_post.report, tmp_path)
 
 
 def test_loops_post_fails_on_missing_run(tmp_path):
     write_loops_folder(tmp_path, {(k, mode): 1e8 for k in (1, 2, 3) for mode in ("dm", "cm", "cmfb")})
     (tmp_path / "loops_int2_cm_i.txt").unlink()
     with pytest.raises(MeasureError):
-        run_post(loops_post, tmp_path)
+        runs.figures(loops_post.report, tmp_path)
 
 
 # noise
@@ -430,21 +394,21 @@ def test_integrated_noise_band_and_bad_input():
 def test_noise_post_refers_to_the_input(tmp_path):
     print("noise post script, white output noise over 6 kOhm")
     freq = np.logspace(3, np.log10(2.2e6), 168)
-    write_wrdata(tmp_path / "noise_spectrum.txt", "frequency", freq,
+    runs.write_wrdata(tmp_path / "noise_spectrum.txt", "frequency", freq,
                  {"onoise_spectrum": np.full_like(freq, 60e-9)})
-    write_wrdata(tmp_path / "noise_zdc.txt", "frequency", [1e3],
+    runs.write_wrdata(tmp_path / "noise_zdc.txt", "frequency", [1e3],
                  {"v(outp)": np.array([3000 + 0j]), "v(outn)": np.array([-3000 + 0j])})
-    values = run_post(noise_post, tmp_path)
+    values = runs.figures(noise_post.report, tmp_path)
     expected = 60e-9 * math.sqrt(2.1e6 - 1e3) / 6000 * 1e9
     assert values["in_rms_na"] == pytest.approx(expected, rel=1e-5)
 
 
 def test_noise_post_fails_on_garbled_spectrum(tmp_path):
     (tmp_path / "noise_spectrum.txt").write_text(" frequency onoise_spectrum\n 1e3 1e-8\n 2e3 oops\n")
-    write_wrdata(tmp_path / "noise_zdc.txt", "frequency", [1e3],
+    runs.write_wrdata(tmp_path / "noise_zdc.txt", "frequency", [1e3],
                  {"v(outp)": np.array([3000 + 0j]), "v(outn)": np.array([-3000 + 0j])})
     with pytest.raises(MeasureError):
-        run_post(noise_post, tmp_path)
+        runs.figures(noise_post.report, tmp_path)
 
 
 # tones
@@ -503,12 +467,12 @@ def test_window_mean():
 
 
 def write_outputs(path, time, differential, common):
-    write_wrdata(path, "time", time, {"v(outp)": common + differential / 2,
+    runs.write_wrdata(path, "time", time, {"v(outp)": common + differential / 2,
                                       "v(outn)": common - differential / 2})
 
 
 def write_zdc(path, value):
-    write_wrdata(path, "frequency", [1e3], {"v(outp)": np.array([value / 2 + 0j]),
+    runs.write_wrdata(path, "frequency", [1e3], {"v(outp)": np.array([value / 2 + 0j]),
                                             "v(outn)": np.array([-value / 2 + 0j])})
 
 
@@ -522,7 +486,7 @@ def test_tran_post_gains_and_common_mode(tmp_path, monkeypatch):
                     + swing * 10 ** (-48 / 20) * np.cos(2 * np.pi * 10e6 * time))
     write_outputs(tmp_path / "tran_out.txt", time, differential, 0.62)
     write_zdc(tmp_path / "tran_zdc.txt", -6000)
-    values = run_post(tran_post, tmp_path)
+    values = runs.figures(tran_post.report, tmp_path)
     assert values["gain_500k_db"] == pytest.approx(-0.5, abs=0.01)
     assert values["gain_10m_db"] == pytest.approx(-48, abs=0.05)
     assert values["out_cm_v"] == pytest.approx(0.62, abs=1e-6)
@@ -537,7 +501,7 @@ def test_tran_post_common_mode_needs_the_supply(tmp_path, monkeypatch):
     write_outputs(tmp_path / "tran_out.txt", time, 0.06 * np.sin(2 * np.pi * 500e3 * time), 0.9)
     write_zdc(tmp_path / "tran_zdc.txt", 6000)
     with pytest.raises(MeasureError):
-        run_post(tran_post, tmp_path)
+        runs.figures(tran_post.report, tmp_path)
 
 
 def test_tran_post_fails_when_the_run_stopped_early(tmp_path):
@@ -545,7 +509,7 @@ def test_tran_post_fails_when_the_run_stopped_early(tmp_path):
     write_outputs(tmp_path / "tran_out.txt", time, np.sin(2 * np.pi * 500e3 * time), 0.6)
     write_zdc(tmp_path / "tran_zdc.txt", 6000)
     with pytest.raises(MeasureError):
-        run_post(tran_post, tmp_path)
+        runs.figures(tran_post.report, tmp_path)
 
 
 def test_linearity_post(tmp_path):
@@ -557,7 +521,7 @@ def test_linearity_post(tmp_path):
     write_outputs(tmp_path / "linearity_20u.txt", time, full, 0.6)
     write_outputs(tmp_path / "linearity_14u.txt", time, small, 0.6)
     write_zdc(tmp_path / "linearity_zdc.txt", 6000)
-    values = run_post(linearity_post, tmp_path)
+    values = runs.figures(linearity_post.report, tmp_path)
     assert values["gain_fs_db"] == pytest.approx(-1, abs=0.01)
     assert values["thd_db"] == pytest.approx(-45, abs=0.05)
 

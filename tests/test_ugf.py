@@ -11,7 +11,7 @@ import pytest
 
 import measure
 import netlist
-import printed
+import runs
 import ugf
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,19 +37,11 @@ def write_ac(path, cell_gain, ref_gain, drive=1.0):
         columns[f"i(v{prefix}inn)"] = np.full(len(FREQ), -drive + 0j)
         columns[f"i(v{prefix}lp)"] = -gain * drive
         columns[f"i(v{prefix}ln)"] = gain * drive
-    header, table = ["frequency"], [FREQ]
-    for name, values in columns.items():
-        header += [name, name]
-        table += [values.real, values.imag]
-    with open(path, "w") as handle:
-        handle.write(" ".join(header) + "\n")
-        for row in np.array(table).T:
-            handle.write(" ".join(f"{value:.15e}" for value in row) + "\n")
-    return path
+    return runs.write_wrdata(path, "frequency", FREQ, columns)
 
 
 def run_report(directory):
-    return printed.figures(ugf.report, directory)
+    return runs.figures(ugf.report, directory)
 
 
 # measurement
