@@ -127,6 +127,7 @@ class Layout:
         self.spine_x = {net: snap(0.6 + i * SPINE_PITCH) for i, net in enumerate(SPINE)}
         self.x_start = snap(0.6 + len(SPINE) * SPINE_PITCH + 2.0)
         self.spine_y = {}          # net -> list of y where the column is tapped
+        self.right = 0.0
 
     # ------------------------------------------------------------ connections
     def tracks(self, y0, strips):
@@ -202,7 +203,7 @@ class Layout:
 
         ychan = snap(yd + wmax + kit.HEAD + CHANNEL_GAP)
         top = self.tracks(ychan, strips)
-        self.right = max(getattr(self, "right", 0), band_x1)
+        self.right = max(self.right, band_x1)
         return snap(top + 0.8)
 
     # ------------------------------------------------------------ resistors
@@ -239,10 +240,9 @@ class Layout:
             strip(cell, xc, y_rail, yc)
         self.rail("vss", rail)
 
-        ytop = max(y_body + RESISTORS[n][1] for g in RESISTOR_GROUPS for n in g)
-        ytop = max(ytop, y_body + 68) + kit.RES_HEAD
+        ytop = max(y_body + RESISTORS[n][1] for g in RESISTOR_GROUPS for n in g) + kit.RES_HEAD
         top = self.tracks(snap(ytop + CHANNEL_GAP), strips)
-        self.right = max(getattr(self, "right", 0), x_end)
+        self.right = max(self.right, x_end)
         return snap(top + 0.8)
 
     # ------------------------------------------------------------ capacitors
