@@ -25,12 +25,22 @@ let gain = db(v(outp) - v(outn))
 let gain_max = -1000
 let gain_min = -1000
 let gain_10m = -1000
+let gain_edge = -1000
 meas ac gain_max max gain from=1e3 to=1.92e6 > /dev/null
 meas ac gain_min min gain from=1e3 to=1.92e6 > /dev/null
 meas ac gain_10m find gain at=10e6 > /dev/null
-if gain_max = -1000 | gain_min = -1000 | gain_10m = -1000
+meas ac gain_edge find gain at=1.92e6 > /dev/null
+if gain_max = -1000 | gain_min = -1000 | gain_10m = -1000 | gain_edge = -1000
   echo "tune: a gain measure failed, run stopped"
   quit 1
+end
+
+* The band edge falls between sweep points, and max and min read only the points.
+if gain_edge < gain_min
+  let gain_min = gain_edge
+end
+if gain_edge > gain_max
+  let gain_max = gain_edge
 end
 
 * response for the plot
