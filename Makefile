@@ -7,7 +7,7 @@ SIM_RUN := build/signoff/baycif.sim.tune/spec/tune/tt
 
 include mk/gmid.mk
 
-.PHONY: all sim layout layout-plot test pytest signoff crossings offset-corners clean
+.PHONY: all sim layout layout-plot test pytest signoff crossings offset-corners records clean
 
 all: gmid sim
 
@@ -43,6 +43,10 @@ crossings:
 
 offset-corners:
 	$(PYTHON) tools/offset_corners.py --signoff $(SIGNOFF)
+
+# the model over vc, its noise and its offset spread, outside CI
+records: layout
+	$(PYTHON) tools/records.py --signoff $(SIGNOFF)
 
 clean:
 	rm -rf build

@@ -86,6 +86,24 @@ class Ladder:
         copies = {name: Copy(source, node, coefficient) for name, (source, node, coefficient) in COPIES.items()}
         return cls(integrators, copies, Load())
 
+    @classmethod
+    def from_record(cls, record):
+        """A ladder from the record that the model testbench writes (model_fit.json)."""
+        try:
+            integrators = {k: Integrator(**{name: float(record["integrators"][str(k)][name])
+                                            for name in ("tau", "dc_gain", "pole_hz", "offset")}) for k in NODES}
+            copies = {}
+            for name, entry in record["copies"].items():
+                node = entry["node"] if entry["node"] == "out" else int(entry["node"])
+                copies[name] = Copy(int(entry["source"]), node, float(entry["coefficient"]),
+                                    float(entry["error"]), float(entry["offset"]))
+            load = Load(float(record["load"]["resistance"]), float(record["load"]["capacitance"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise ModelError(f"record has no usable ladder ({error!r})") from None
+        model = cls(integrators, copies, load)
+        model.check()
+        return model
+
     def check(self):
         for k in NODES:
             if k not in self.integrators:
