@@ -172,3 +172,233 @@ def test_output_capacitance_moves_the_attenuation():
     expected = plain + 10 * math.log10(1 + (2 * math.pi * 10e6 * 12e3 * 1e-12) ** 2)
     print(f"1 pF load: attenuation {attenuation:.3f} dB, {plain:.3f} dB without it")
     assert attenuation == pytest.approx(expected, abs=1e-4)
+
+
+# bench reader
+
+BLOCK_FREQ = np.logspace(3, 8, 251)
+RESPONSE_FREQ = np.logspace(3, 8, 501)
+NOISE_FREQ = 1e3 * 10 ** (np.arange(168) / 50)
+GM = {1: 94.2e-6, 2: 93.9e-6, 3: 94.1e-6}
+NODE_CM = 0.85
+OUTPUT_CM = 0.9
+PROBE_BIAS = 1.02e-7
+
+# The drain of a loss copy loads its own node, and the fit books its conductance into the
+# copy's gain and its capacitance into the node.
+DRAIN_G = 0.4e-6
+DRAIN_C = 0.2e-12
+
+PROBED = {name: (source, node, coefficient, *(f"vk_{name}_{net}" for net in model_bench.NODES[node]))
+          for name, (source, node, coefficient) in ladder.COPIES.items()}
+
+
+def known_ladder():
+    """A ladder off the plan everywhere, with the cross copies of each state at zero mean error."""
+    model = ladder.Ladder.ideal()
+    for k, (scale, dc_gain, pole_hz, offset) in {1: (1.01, 17.0, -16e9, 40e-9), 2: (1.007, -900.0, 260e6, -25e-9),
+                                                 3: (0.98, 140.0, 270e6, 15e-9)}.items():
+        model.integrators[k] = ladder.Integrator(ladder.TAU[k] * scale, dc_gain, pole_hz, offset)
+    for name, (error, offset) in {"xint1_loss": (0.006, 0.0), "xint1_half": (0.0, 5e-9), "xk21a": (0.004, 20e-9),
+                                  "xk21b": (-0.004, 0.0), "xk32": (0.003, -10e-9), "xk23a": (-0.002, 0.0),
+                                  "xk23b": (0.002, -12e-9), "xk33": (-0.005, 8e-9), "xk3o": (-0.003, 30e-9)}.items():
+        model.copies[name].error = error
+        model.copies[name].offset = offset
+    model.load = ladder.Load(12.8e3, 0.55e-12)
+    model.noise = {1: (9e-12) ** 2 * (1 + 3e3 / NOISE_FREQ), 2: np.full(len(NOISE_FREQ), (5e-12) ** 2),
+                   3: np.full(len(NOISE_FREQ), (6e-12) ** 2), "out": np.full(len(NOISE_FREQ), (1.5e-12) ** 2)}
+    return model
+
+
+def pair(differential, common=0.0):
+    return differential + common, -differential + common
+
+
+def node_columns(voltages, zero, common=NODE_CM):
+    """v(p) and v(n) of every node from its half voltage (the output's whole difference)."""
+    columns = {}
+    for node, (positive, negative) in model_bench.NODES.items():
+        value = voltages.get(node, zero)
+        half = value / 2 if node == "out" else value
+        level = OUTPUT_CM if node == "out" else common
+        columns[f"v({positive})"], columns[f"v({negative})"] = pair(half, level)
+    return columns
+
+
+def probe_columns(delivered, zero, bias=0.0):
+    """Probe currents of every copy, from the differential current it delivers into its node."""
+    columns = {}
+    for name, (*_, positive, negative) in PROBED.items():
+        current = delivered.get(name, zero)
+        # each copy also carries some common-mode current, which the bench must drop
+        columns[f"i({positive})"], columns[f"i({negative})"] = pair(current, 0.05 * current + bias)
+    return columns
+
+
+def block_run(model, k, hold=0.0):
+    """Node k driven with a unit differential current and every other node held."""
+    integrator = model.integrators[k]
+    s = 2j * math.pi * BLOCK_FREQ
+    gm = GM[k]
+    lag = 1 / (1 + s / (2 * math.pi * integrator.pole_hz))
+    own = [name for name, copy in model.copies.items() if copy.source == k and copy.node == k]
+
+    # node admittance without the loss copy, whose drain holds part of the capacitance
+    admittance = s * gm * integrator.tau + gm / integrator.dc_gain + s * hold
+    drain = DRAIN_G + s * DRAIN_C
+    loss = sum((model.copies[name].gain * gm + DRAIN_G) * lag - drain for name in own)
+    if own:
+        admittance = admittance - s * DRAIN_C
+    voltage = 1 / (admittance - loss)
+
+    delivered = {}
+    for name, copy in model.copies.items():
+        if copy.source == k:
+            delivered[name] = copy.gain * gm * lag * voltage
+            if copy.node == k:
+                delivered[name] = delivered[name] + (DRAIN_G * lag - drain) * voltage
+    return voltage, delivered
+
+
+def write_block(directory, model, k, hold=0.0, voltage_scale=1.0):
+    voltage, delivered = block_run(model, k, hold)
+    zero = np.zeros(len(BLOCK_FREQ), dtype=complex)
+    columns = node_columns({k: voltage_scale * voltage}, zero, common=0.0)
+    columns.update(probe_columns(delivered, zero))
+    runs.write_wrdata(directory / f"model_block{model_bench.RUN[k]}.txt", "frequency", BLOCK_FREQ, columns)
+
+
+def write_load(directory, model):
+    impedance = model.load.impedance(2j * math.pi * BLOCK_FREQ)
+    zero = np.zeros(len(BLOCK_FREQ), dtype=complex)
+    columns = node_columns({"out": impedance}, zero, common=0.0)
+    for name, value in list(columns.items()):
+        if name.startswith("v(out"):
+            columns[name] = value - OUTPUT_CM
+    columns.update(probe_columns({}, zero))
+    runs.write_wrdata(directory / "model_blocko.txt", "frequency", BLOCK_FREQ, columns)
+
+
+def write_offsets(directory, model):
+    """Operating point with each servo sinking SERVO_S times its node's whole difference."""
+    servo = model_bench.SERVO_S
+    matrix = np.zeros((3, 3))
+    injected = np.zeros(3)
+    for k in ladder.NODES:
+        matrix[k - 1, k - 1] += GM[k] / model.integrators[k].dc_gain + 2 * servo
+        injected[k - 1] += model.integrators[k].offset
+    for copy in model.copies.values():
+        if copy.node in ladder.NODES:
+            matrix[copy.node - 1, copy.source - 1] -= copy.gain * GM[copy.source]
+            injected[copy.node - 1] += copy.offset
+    voltage = dict(zip(ladder.NODES, np.linalg.solve(matrix, injected)))
+
+    delivered = {name: copy.gain * GM[copy.source] * voltage[copy.source] + copy.offset
+                 for name, copy in model.copies.items()}
+    voltage["out"] = model.load.resistance * delivered["xk3o"]
+    voltage = {node: np.array([value]) for node, value in voltage.items()}
+    delivered = {name: np.array([value]) for name, value in delivered.items()}
+    columns = node_columns(voltage, np.zeros(1))
+    columns.update(probe_columns(delivered, np.zeros(1), bias=PROBE_BIAS))
+    runs.write_wrdata(directory / "model_offsets.txt", "xbias.core_n", np.array([1.0686]), columns)
+
+
+def write_node_noise(directory, model, freq=NOISE_FREQ):
+    for node, density in model.noise.items():
+        current = np.sqrt(density)
+        runs.write_wrdata(directory / f"model_noise{model_bench.RUN[node]}.txt", "frequency", freq,
+                          {"inoise_spectrum": 1.001 * current, "onoise_spectrum": current})
+
+
+def write_filter(directory, model, noise_scale=1.0):
+    """Response, operating point and output noise of the transistor filter, made from a ladder."""
+    response = model.transimpedance(RESPONSE_FREQ)
+    positive, negative = pair(response / 2, 0.01 * response)
+    runs.write_wrdata(directory / "model_response.txt", "frequency", RESPONSE_FREQ,
+                      {"v(outp)": positive, "v(outn)": negative})
+
+    positive, negative = pair(np.array([model.offset_output() / 2]), OUTPUT_CM)
+    runs.write_wrdata(directory / "model_filter_op.txt", "outp", positive, {"v(outp)": positive, "v(outn)": negative})
+
+    density = noise_scale * np.sqrt(model.noise_output(NOISE_FREQ))
+    runs.write_wrdata(directory / "model_filter_noise.txt", "frequency", NOISE_FREQ, {"onoise_spectrum": density})
+
+
+def write_run(directory, model, transistors=None, noise_scale=1.0):
+    for k in ladder.NODES:
+        write_block(directory, model, k)
+    write_load(directory, model)
+    write_offsets(directory, model)
+    write_node_noise(directory, model)
+    write_filter(directory, transistors or model, noise_scale)
+
+
+def run_report(directory):
+    return runs.output(lambda folder: model_bench.report(folder, PROBED), directory)
+
+
+def slower(model, scale):
+    """The same ladder with every time constant scaled, so its response is H(scale f)."""
+    model = dataclasses.replace(model)
+    model.integrators = {k: dataclasses.replace(integrator, tau=integrator.tau * scale,
+                                                pole_hz=integrator.pole_hz / scale)
+                         for k, integrator in model.integrators.items()}
+    model.load = ladder.Load(model.load.resistance, model.load.capacitance * scale)
+    return model
+
+
+def test_round_trip_reads_back_the_ladder(tmp_path):
+    known = known_ladder()
+    write_run(tmp_path, known)
+    values, text = run_report(tmp_path)
+    print(text)
+
+    # The transistor response has 100 points a decade, which limits how well its figures read.
+    assert values["f3db_err_pct"] < 0.03
+    assert values["ripple_err_db"] < 0.01
+    assert values["noise_err_pct"] < 0.001
+    assert values["ios_err_na"] < 1e-3
+    assert values["f3db_mhz"] == pytest.approx(known.response(ladder.sweep())["f3db_hz"] / 1e6, rel=1e-5)
+
+    # fitted ladder
+    record = json.loads((tmp_path / "model_fit.json").read_text())
+    for k, integrator in known.integrators.items():
+        fitted = record["integrators"][str(k)]
+        assert fitted["gm"] == pytest.approx(GM[k], rel=1e-6)
+        assert fitted["tau"] == pytest.approx(integrator.tau, rel=1e-4)
+        assert fitted["dc_gain"] == pytest.approx(integrator.dc_gain, rel=1e-4)
+        assert fitted["pole_hz"] == pytest.approx(integrator.pole_hz, rel=1e-3)
+        assert fitted["offset"] == pytest.approx(integrator.offset, abs=1e-12)
+    for name, copy in known.copies.items():
+        fitted = record["copies"][name]
+        assert fitted["error"] == pytest.approx(copy.error, abs=1e-6)
+        assert fitted["offset"] == pytest.approx(copy.offset, abs=1e-12)
+    assert record["load"]["resistance"] == pytest.approx(known.load.resistance, rel=1e-5)
+    assert record["load"]["capacitance"] == pytest.approx(known.load.capacitance, rel=1e-4)
+
+
+@pytest.mark.parametrize("scale", [1.05, 0.95])
+def test_round_trip_f3db_error_of_either_sign(tmp_path, scale):
+    print(f"transistor filter with every time constant scaled by {scale:g}")
+    known = known_ladder()
+    write_run(tmp_path, known, transistors=slower(known, scale))
+    assert run_report(tmp_path)[0]["f3db_err_pct"] == pytest.approx(100 * abs(scale - 1), abs=0.03)
+
+
+@pytest.mark.parametrize("scale", [1.1, 0.9])
+def test_round_trip_noise_error_of_either_sign(tmp_path, scale):
+    print(f"transistor noise scaled by {scale:g}")
+    write_run(tmp_path, known_ladder(), noise_scale=scale)
+    assert run_report(tmp_path)[0]["noise_err_pct"] == pytest.approx(100 * abs(1 / scale - 1), abs=1e-3)
+
+
+@pytest.mark.parametrize("shift", [50e-9, -50e-9])
+def test_round_trip_offset_error_of_either_sign(tmp_path, shift):
+    print(f"transistor filter with {shift * 1e9:+.0f} nA more offset in integrator 1")
+    known = known_ladder()
+    transistors = dataclasses.replace(known)
+    transistors.integrators = dict(known.integrators)
+    transistors.integrators[1] = dataclasses.replace(known.integrators[1], offset=known.integrators[1].offset + shift)
+    write_run(tmp_path, known, transistors=transistors)
+    assert run_report(tmp_path)[0]["ios_err_na"] == pytest.approx(50.0, abs=0.01)
+
