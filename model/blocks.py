@@ -72,6 +72,10 @@ def integrator(freq, admittance, copies):
         raise BlockError(f"copies read {gm:.4g} S, each of them must follow its coefficient's sign")
     errors = {name: at(freq, values, LOW_HZ).real / (coefficient * gm) - 1
               for name, (coefficient, values, own) in copies.items()}
+    # one reversed copy among several still leaves gm positive
+    against = sorted(name for name, error in errors.items() if not error > -1)
+    if against:
+        raise BlockError(f"copies {', '.join(against)} read against the sign of their coefficients")
 
     # unity-gain frequency, then the copies' lag there, twice over
     node = admittance

@@ -402,3 +402,69 @@ def test_round_trip_offset_error_of_either_sign(tmp_path, shift):
     write_run(tmp_path, known, transistors=transistors)
     assert run_report(tmp_path)[0]["ios_err_na"] == pytest.approx(50.0, abs=0.01)
 
+
+# garbled block results
+
+def edit_columns(path, edit):
+    """Rewrite a wrdata file through edit(header, rows), each a list of fields."""
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    header, rows = edit(lines[0], lines[1:])
+    path.write_text("\n".join(" ".join(fields) for fields in [header, *rows]) + "\n")
+
+
+def drop_column(path, name):
+    def edit(header, rows):
+        keep = [index for index, field in enumerate(header) if field != name]
+        return [header[index] for index in keep], [[row[index] for index in keep] for row in rows]
+    edit_columns(path, edit)
+
+
+def swap_probes(path, *names):
+    """Read the probes of the named copies the wrong way round."""
+    def edit(header, rows):
+        swapped = {}
+        for name in names:
+            *_, positive, negative = PROBED[name]
+            swapped.update({f"i({positive})": f"i({negative})", f"i({negative})": f"i({positive})"})
+        return [swapped.get(field, field) for field in header], rows
+    edit_columns(path, edit)
+
+
+def put_nan(path, name):
+    def edit(header, rows):
+        rows[40][header.index(name)] = "nan"
+        return header, rows
+    edit_columns(path, edit)
+
+
+def write_noise_file(directory, node, freq):
+    current = np.full(len(freq), 5e-12)
+    runs.write_wrdata(directory / f"model_noise{model_bench.RUN[node]}.txt", "frequency", freq,
+                      {"inoise_spectrum": current, "onoise_spectrum": current})
+
+
+GARBLES = {
+    "missing block file": lambda folder: (folder / "model_block2.txt").unlink(),
+    "NaN in a block file": lambda folder: put_nan(folder / "model_block3.txt", "v(a3p)"),
+    "probe column missing": lambda folder: drop_column(folder / "model_block3.txt", "i(vk_xk32_a2n)"),
+    "node voltage column missing": lambda folder: drop_column(folder / "model_block2.txt", "v(a2n)"),
+    "driven node not moving": lambda folder: write_block(folder, known_ladder(), 2, voltage_scale=0.0),
+    "driven node left held": lambda folder: write_block(folder, known_ladder(), 3, hold=1e-3),
+    "noise with fewer points": lambda folder: write_noise_file(folder, 3, NOISE_FREQ[:-10]),
+    "noise at other frequencies": lambda folder: write_noise_file(folder, "out", NOISE_FREQ * 1.01),
+    "every copy of integrator 2 reversed": lambda folder: swap_probes(folder / "model_block2.txt", "xk21a", "xk21b",
+                                                                      "xk23a", "xk23b"),
+    "half copy of integrator 1 reversed": lambda folder: swap_probes(folder / "model_block1.txt", "xint1_half"),
+    "one unit copy into integrator 1 reversed": lambda folder: swap_probes(folder / "model_block2.txt", "xk21a"),
+    "loss copy of integrator 3 reversed": lambda folder: swap_probes(folder / "model_block3.txt", "xk33"),
+    "output copy reversed": lambda folder: swap_probes(folder / "model_block3.txt", "xk3o"),
+}
+
+
+@pytest.mark.parametrize("garble", list(GARBLES))
+def test_garbled_block_results_fail(tmp_path, garble):
+    print(f"block results with {garble}")
+    write_run(tmp_path, known_ladder())
+    GARBLES[garble](tmp_path)
+    with pytest.raises((MeasureError, ModelError)):
+        run_report(tmp_path)
