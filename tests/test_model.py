@@ -17,7 +17,7 @@ from model import ladder  # noqa: E402
 MeasureError = measure.MeasureError
 ModelError = ladder.ModelError
 
-# third-order Chebyshev with 1 dB ripple, as planned
+# third-order Chebyshev, 1 dB ripple
 F3DB_HZ = 2.099e6
 EPSILON = math.sqrt(10 ** 0.1 - 1)
 EDGE_HZ = F3DB_HZ / math.cosh(math.acosh(1 / EPSILON) / 3)
@@ -33,12 +33,11 @@ def elimination(freq, model):
     """Transimpedance of the three state equations, solved by eliminating I2s and I1."""
     s = 2j * math.pi * np.asarray(freq, dtype=float)
     gain = {name: copy.gain for name, copy in model.copies.items()}
-    own = {}
-    for k, integrator in model.integrators.items():
-        own[k] = (s * integrator.tau + 1 / integrator.dc_gain) * (1 + s / (2 * math.pi * integrator.pole_hz))
-    first = own[1] - gain["xint1_loss"]
-    middle = own[2]
-    last = own[3] - gain["xk33"]
+    factor = {k: (s * integrator.tau + 1 / integrator.dc_gain) * (1 + s / (2 * math.pi * integrator.pole_hz))
+              for k, integrator in model.integrators.items()}
+    first = factor[1] - gain["xint1_loss"]
+    middle = factor[2]
+    last = factor[3] - gain["xk33"]
     back_to_1 = -(gain["xk21a"] + gain["xk21b"])
     back_to_2 = -gain["xk32"]
     forward_to_3 = gain["xk23a"] + gain["xk23b"]
@@ -116,7 +115,7 @@ def test_dc_gain_of_integrator_2(dc_gain):
     figures = model.response(ladder.sweep())
 
     # At DC, I3 = 2 I2s and I1 = I3, so 0.5 Iin = I3 (1 + 1/(2 A2)).
-    expected = 12e3 / (2 + 1 / dc_gain)
+    expected = ladder.R_LOAD / (2 + 1 / dc_gain)
     print(f"A2 {dc_gain:g}: {figures['dc_transimpedance']:.2f} Ohm, ripple {figures['ripple_db']:.4f} dB")
     assert figures["dc_transimpedance"] == pytest.approx(expected, rel=1e-6)
 
@@ -133,7 +132,7 @@ def test_copy_error_into_integrator_1_moves_the_dc_gain(error):
     model.copies["xk21b"].error = error
 
     # At DC, I3 = 2 I2s and I1 = I3, so Iin = I3 + 2 (1 + error) I2s = (2 + error) I3.
-    expected = 12e3 / (2 + error)
+    expected = ladder.R_LOAD / (2 + error)
     found = model.response(ladder.sweep())["dc_transimpedance"]
     print(f"copies into integrator 1 off by {error:+.0%}: {found:.2f} Ohm")
     assert found == pytest.approx(expected, rel=1e-6)
@@ -169,7 +168,7 @@ def test_output_capacitance_moves_the_attenuation():
     # the ladder's own attenuation, and the load's pole on top
     ideal = ladder.Ladder.ideal()
     plain = 20 * math.log10(abs(elimination([1e3], ideal)[0] / elimination([10e6], ideal)[0]))
-    expected = plain + 10 * math.log10(1 + (2 * math.pi * 10e6 * 12e3 * 1e-12) ** 2)
+    expected = plain + 10 * math.log10(1 + (2 * math.pi * 10e6 * ladder.R_LOAD * 1e-12) ** 2)
     print(f"1 pF load: attenuation {attenuation:.3f} dB, {plain:.3f} dB without it")
     assert attenuation == pytest.approx(expected, abs=1e-4)
 
@@ -214,14 +213,15 @@ def pair(differential, common=0.0):
     return differential + common, -differential + common
 
 
-def node_columns(voltages, zero, common=NODE_CM):
-    """v(p) and v(n) of every node from its half voltage (the output's whole difference)."""
+def node_columns(voltages, zero, levels=(0.0, 0.0)):
+    """v(p) and v(n) of every node from its half voltage (the output's whole difference) and the common modes."""
     columns = {}
     for node, (positive, negative) in model_bench.NODES.items():
         value = voltages.get(node, zero)
-        half = value / 2 if node == "out" else value
-        level = OUTPUT_CM if node == "out" else common
-        columns[f"v({positive})"], columns[f"v({negative})"] = pair(half, level)
+        if node == "out":
+            columns[f"v({positive})"], columns[f"v({negative})"] = pair(value / 2, levels[1])
+        else:
+            columns[f"v({positive})"], columns[f"v({negative})"] = pair(value, levels[0])
     return columns
 
 
@@ -242,28 +242,24 @@ def block_run(model, k, hold=0.0):
     gm = GM[k]
     lag = 1 / (1 + s / (2 * math.pi * integrator.pole_hz))
     own = [name for name, copy in model.copies.items() if copy.source == k and copy.node == k]
+    passive = s * (gm * integrator.tau - len(own) * DRAIN_C + hold) + gm / integrator.dc_gain
 
-    # node admittance without the loss copy, whose drain holds part of the capacitance
-    admittance = s * gm * integrator.tau + gm / integrator.dc_gain + s * hold
-    drain = DRAIN_G + s * DRAIN_C
-    loss = sum((model.copies[name].gain * gm + DRAIN_G) * lag - drain for name in own)
-    if own:
-        admittance = admittance - s * DRAIN_C
-    voltage = 1 / (admittance - loss)
-
-    delivered = {}
+    # transconductance of every copy of the node, a loss copy's drain included
+    transfer = {}
     for name, copy in model.copies.items():
         if copy.source == k:
-            delivered[name] = copy.gain * gm * lag * voltage
+            transfer[name] = copy.gain * gm * lag
             if copy.node == k:
-                delivered[name] = delivered[name] + (DRAIN_G * lag - drain) * voltage
-    return voltage, delivered
+                transfer[name] = transfer[name] + DRAIN_G * lag - (DRAIN_G + s * DRAIN_C)
+
+    voltage = 1 / (passive - sum(transfer[name] for name in own))
+    return voltage, {name: value * voltage for name, value in transfer.items()}
 
 
 def write_block(directory, model, k, hold=0.0, voltage_scale=1.0):
     voltage, delivered = block_run(model, k, hold)
     zero = np.zeros(len(BLOCK_FREQ), dtype=complex)
-    columns = node_columns({k: voltage_scale * voltage}, zero, common=0.0)
+    columns = node_columns({k: voltage_scale * voltage}, zero)
     columns.update(probe_columns(delivered, zero))
     runs.write_wrdata(directory / f"model_block{model_bench.RUN[k]}.txt", "frequency", BLOCK_FREQ, columns)
 
@@ -271,10 +267,7 @@ def write_block(directory, model, k, hold=0.0, voltage_scale=1.0):
 def write_load(directory, model):
     impedance = model.load.impedance(2j * math.pi * BLOCK_FREQ)
     zero = np.zeros(len(BLOCK_FREQ), dtype=complex)
-    columns = node_columns({"out": impedance}, zero, common=0.0)
-    for name, value in list(columns.items()):
-        if name.startswith("v(out"):
-            columns[name] = value - OUTPUT_CM
+    columns = node_columns({"out": impedance}, zero)
     columns.update(probe_columns({}, zero))
     runs.write_wrdata(directory / "model_blocko.txt", "frequency", BLOCK_FREQ, columns)
 
@@ -298,7 +291,7 @@ def write_offsets(directory, model):
     voltage["out"] = model.load.resistance * delivered["xk3o"]
     voltage = {node: np.array([value]) for node, value in voltage.items()}
     delivered = {name: np.array([value]) for name, value in delivered.items()}
-    columns = node_columns(voltage, np.zeros(1))
+    columns = node_columns(voltage, np.zeros(1), levels=(NODE_CM, OUTPUT_CM))
     columns.update(probe_columns(delivered, np.zeros(1), bias=PROBE_BIAS))
     runs.write_wrdata(directory / "model_offsets.txt", "xbias.core_n", np.array([1.0686]), columns)
 
