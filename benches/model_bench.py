@@ -258,7 +258,10 @@ def main(directory, record=False):
     print(f"model: ladder written with {len(copies)} probed copies", flush=True)
     simulate.run(DECK, directory, "model.log")
     print("model: simulation done", flush=True)
-    report(directory, copies)
+    try:
+        report(directory, copies)
+    except ladder.ModelError as error:
+        raise measure.MeasureError(f"model: {error}") from None
 
 
 if __name__ == "__main__":

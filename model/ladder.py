@@ -41,7 +41,7 @@ class Integrator:
 
     tau is C/gm of its unit copy, dc_gain is gm/G with its own loss opened (either sign), and
     pole_hz its parasitic pole (negative for a lead). offset is the current its core injects
-    into its own node at zero input, in A, and noise its node's noise density in A^2/Hz.
+    into its own node at zero input, in A.
     """
     tau: float
     dc_gain: float = math.inf
@@ -75,6 +75,8 @@ class Load:
 
 @dataclass
 class Ladder:
+    """The three integrators, the copies between them and the load. noise maps a node (1, 2, 3 or
+    "out") to its noise density in A^2/Hz over the frequencies given to noise_output."""
     integrators: dict
     copies: dict
     load: Load = field(default_factory=Load)
