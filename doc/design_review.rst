@@ -127,8 +127,9 @@ Findings on the first plan
      - Noise injected at integrator 2 is not referred 1:1 to the input over the band.
      - minor
      - The noise row integrates the whole ``.noise`` of the transistor filter, so it carries
-       every weight. The model is not built yet.
-     - ``noise`` bench, row ``noise``.
+       every weight. The ladder model refers each node's noise density through its own transfer
+       over the band, and agrees with the transistors within 0.2% at tt.
+     - ``noise`` bench, row ``noise``; ``model`` bench, row ``model_noise_agreement``.
    * - DR-14
      - A high input impedance against the mixer's capacitance boosts the 10 MHz input current.
      - minor
@@ -161,16 +162,19 @@ Cases of the second review
        power weights of 9 (white) and 5.6 (flicker).
      - serious
      - The noise and offset rows measure the whole transistor filter, so they carry the 2:1
-       weight as simulated. The model must use 2:1 and is listed as not built.
-     - ``noise`` and ``offset`` benches.
+       weight as simulated. The ladder model solves its state equations for a current at each
+       node, so it refers integrator 2's currents 2.13:1 at 1 kHz (2:1 with ideal integrators,
+       tested), with power weights of 9.7 (white) and 5.5 (1/f) over the band at tt
+       (``make records``).
+     - ``noise`` and ``offset`` benches; ``model`` bench, rows ``model_noise_agreement`` and
+       ``model_offset_agreement``; ``tests/test_model.py``.
    * - SR-3
      - A signed percentage error passes an extracted integrator or a model that is far too
        slow.
      - serious
-     - ``err_pct`` and ``f3db_err_pct`` are magnitudes. ``err_pct`` is built, and its code is
-       tested with a slow cell and a fast one. The model bench is not built yet, and the rule is
-       written in its pending row.
-     - ``tests/test_ugf.py``; ``signoff/pending`` for the model.
+     - ``err_pct`` and ``f3db_err_pct`` are magnitudes, and the code of each is tested with an
+       error of either sign.
+     - ``tests/test_ugf.py``, ``tests/test_model.py``.
 
 Review of the first cut
 -----------------------
@@ -289,8 +293,10 @@ Review of the revised plan
    * - RV-6
      - The output copy and R_L inject at the output and count 2:1 at the input.
      - minor
-     - The noise row measures the whole filter, so the weight is included.
-     - ``noise`` row.
+     - The noise row measures the whole filter, so the weight is included. The ladder model
+       refers the output node's noise 2.08:1 at 1 kHz, with a power weight of 4.3 over the band
+       at tt (``make records``).
+     - ``noise`` row; ``model`` bench, row ``model_noise_agreement``.
    * - RV-7
      - Class-A branches sized at ss_cold run 1.37 times higher at tt on the bias spread.
      - minor

@@ -175,6 +175,33 @@ configurations (``--only drc,lvs,pex``). These are the failures met on the way.
   with the 21 fF between the nodes counted twice). The MIM units were cut from 19.89 um to 19.63 um
   square to hold the node at the 12.85 pF of the plan.
 
+Ripple read between sweep points
+--------------------------------
+
+The ``tune`` bench read the ripple as the largest and least gain at the points of its sweep
+(100 a decade) from 1 kHz to 1.92 MHz. The last point below the band edge is 1.905 MHz, and the
+Chebyshev response falls about 0.13 dB between there and 1.92 MHz, so every ripple figure before
+this note was read low (0.97 dB at tt instead of 1.10 dB). The ladder model found it. On a dense
+grid it read 1.08 dB against the transistors' 0.97 dB, and on the transistors' own sweep points it
+read 0.96 dB (``model`` run at tt, read again by hand). The bench now also reads the gain at
+1.92 MHz itself (``meas ... find ... at=1.92e6``) and counts it in the band. The model reads its
+own responses and the transistor filter's the same way.
+
+Ladder model
+------------
+
+* The first fit gave the model 1.11 dB of ripple against the transistors' 0.97 dB
+  (``signoff sim signoff/baycif.toml model --corner tt``). Part of the gap was the band edge of the
+  note above. The rest was the parasitic pole. A loss copy's current, read through its probe,
+  includes its own drain's capacitance to the node it feeds, which is its own node, so its phase
+  read as a lead. Taking the integrator's pole from that copy put a lead of 0.3 degree at f_u into
+  integrator 1 and too small a lag into integrator 3. The pole now comes from the copies into held
+  nodes, and what a loss copy carries beyond its transconductance counts in its node's
+  capacitance. The model then reads 1.08 dB, and the transistors 1.10 dB with the band edge read.
+* The node noise runs first left the output unheld, because the last block run had released its
+  holds. The output copy and R_L then added no noise, and the model read 12.4 nA against the
+  transistors' 13.8 nA. Every hold is now set before the noise runs, and the model reads 13.84 nA.
+
 Planted faults that did not serve
 ---------------------------------
 
