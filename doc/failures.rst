@@ -202,6 +202,39 @@ Ladder model
   holds. The output copy and R_L then added no noise, and the model read 12.4 nA against the
   transistors' 13.8 nA. Every hold is now set before the noise runs, and the model reads 13.84 nA.
 
+Tuning span under 3:1
+---------------------
+
+The plan asks for at least 3:1 of -3 dB frequency over ``vc`` from 0.5 V to 1.4 V at every
+corner. ``make records`` reads 2.61:1 at tt, 3.17:1 at ss_cold and 2.19:1 at ff_hot (transistors,
+integrator 1 extracted). Below ``vc`` = 0.65 V to 0.7 V the triode devices are off, and the
+res_high_po beside each of them sets the floor (0.95 MHz at tt, 1.13 MHz at ff_hot). The ceiling at
+1.4 V is 2.47 MHz to 2.52 MHz. The attempts below changed every triode device and every resistor
+beside one, in all blocks at once, and ran on the schematic (``signoff sim mk/records.toml
+model_vc --at model_vc=0.5,0.6,0.7,1.4 --schematic`` and the loop benches at the three corners).
+
+Attempt 1. Resistors twice as long. The span became 4.45:1, 3.03:1 and 3.52:1, with a response
+that no longer rises monotonically with ``vc`` at ss_cold below 0.8 V. At ``vc`` = 0.5 V a loop of
+the ``loops_low`` bench had no crossover, with -7.4 dB (tt) and -15.6 dB (ss_cold) of gain at
+1 kHz, so the row fails.
+
+Attempt 2. Triode devices at L = 4 um instead of 8 um. The ceiling rose to 3.2 MHz and the tuned
+``vc`` fell to 0.77 V to 0.84 V, but the floor stayed, and ff_hot read 2.75:1.
+
+Attempt 3. Triode devices at L = 4 um and resistors 1.3 times as long. The span became 4.05:1,
+5.59:1 and 3.31:1, with ``vc`` tuned at 0.81 V to 0.86 V and the loops at 0.5 V intact. At 1.4 V
+the internal loop of integrator 2 read -56 deg of margin at tt and ff_hot (``loops_high``), and the
+triode ratio at full scale rose to 0.45 against its limit of 0.5.
+
+Attempt 4. Triode devices at L = 6 um and resistors 1.4 times as long. The span was 3.75:1, 5.04:1
+and 3.03:1, but a loop at 0.5 V again had no crossover at ss_cold (-5.2 dB at 1 kHz), and
+integrator 2's internal loop at 1.4 V read -57 deg at ff_hot.
+
+The floor needs a weak branch at low ``vc`` and the ceiling a strong one at high ``vc``, and each end
+runs into a loop margin first. The loops at 0.5 V lose their gain, and integrator 2's core loop
+loses its margin at 1.4 V. The design keeps its resistors and its triode devices, and the span stays open in
+``signoff/pending`` with its best figure, 2.19:1 at ff_hot.
+
 Planted faults that did not serve
 ---------------------------------
 
