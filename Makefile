@@ -7,7 +7,7 @@ SIM_RUN := build/signoff/baycif.sim.tune/spec/tune/tt
 
 include mk/gmid.mk
 
-.PHONY: all sim layout layout-plot test pytest signoff crossings offset-corners clean
+.PHONY: all sim layout layout-plot test pytest signoff crossings offset-corners datasheet clean
 
 all: gmid sim
 
@@ -43,6 +43,10 @@ crossings:
 
 offset-corners:
 	$(PYTHON) tools/offset_corners.py --signoff $(SIGNOFF)
+
+# datasheet tables and curves, outside CI
+datasheet: layout
+	$(PYTHON) tools/datasheet.py --signoff $(SIGNOFF)
 
 clean:
 	rm -rf build
