@@ -1,0 +1,519 @@
+Baycif datasheet
+================
+
+Baycif is a third-order Chebyshev lowpass filter in current mode for the zero-IF receive baseband
+of a WCDMA radio on SKY130. It is placed between a current-output mixer and the baseband ADC. It
+takes the mixer's differential output current and drives a differential voltage into the ADC. The
+-3 dB frequency is 2.1 MHz and the 1 dB ripple band ends at 1.92 MHz. One control voltage (``vc``)
+tunes the three current-mode integrators of the ladder together, so the filter has no switched
+resistor or capacitor banks.
+
+The filter is the signal-flow graph of a doubly terminated LC ladder (Rin = Rout = 1 kOhm,
+C1 = C3 = 167.95 pF, L2 = 82.48 uH). Integrator 2 feeds -2 back into integrator 1 and integrator 3
+feeds -1/2 back into integrator 2, and integrators 1 and 3 are made lossy by a copy of their own
+output. The DC current gain is one half, and the output copy drives an on-chip 12 kOhm load, so the
+DC transimpedance is 6 kOhm by design. Noise and offset are referred to the input through that
+gain of one half.
+
+::
+
+   mixer                                                               ADC
+   inp/inn ══► int 1 ──1/2──► int 2 ──2──► int 3 ──1──► R_L 12 kOhm ══► outp/outn
+   vc ──► every integrator and copy
+   bias (beta multiplier with start-up) ──► every block
+
+Pins
+----
+
++------------+-----------+------------------------------------------------------------------+
+| pin        | direction | description                                                      |
++============+===========+==================================================================+
+| vdd        | supply    | supply                                                           |
++------------+-----------+------------------------------------------------------------------+
+| vss        | supply    | ground                                                           |
++------------+-----------+------------------------------------------------------------------+
+| inp, inn   | input     | differential current from the mixer into the integrating nodes   |
+|            |           | of integrator 1                                                  |
++------------+-----------+------------------------------------------------------------------+
+| outp, outn | output    | differential voltage into the ADC, common mode near vdd/2        |
++------------+-----------+------------------------------------------------------------------+
+| vc         | input     | control voltage, a higher ``vc`` gives a higher cutoff           |
++------------+-----------+------------------------------------------------------------------+
+
+A current that flows into ``inp`` and out of ``inn`` drives ``outp`` above ``outn``.
+
+Operating conditions
+--------------------
+
++--------------------------------------+---------------------------------------------------+
+| condition                            | value                                             |
++======================================+===================================================+
+| supply, vdd to vss                   | 1.62 V to 1.98 V                                  |
++--------------------------------------+---------------------------------------------------+
+| temperature                          | -20 C to 85 C                                     |
++--------------------------------------+---------------------------------------------------+
+| input full scale                     | 20 uA peak differential                           |
++--------------------------------------+---------------------------------------------------+
+| output full scale                    | 120 mV peak differential                          |
++--------------------------------------+---------------------------------------------------+
+| mixer output resistance              | at least 400 kOhm differential                    |
++--------------------------------------+---------------------------------------------------+
+| mixer output capacitance             | 0.5 pF across the pins and 1 pF from each pin to  |
+|                                      | ground                                            |
++--------------------------------------+---------------------------------------------------+
+| ADC load                             | 1 pF per side, capacitive                         |
++--------------------------------------+---------------------------------------------------+
+| control voltage                      | 0.5 V to 1.4 V, from a source of 10 kOhm          |
++--------------------------------------+---------------------------------------------------+
+
+Every testbench of the project feeds the filter through these surroundings
+(``benches/surroundings.spice``), with the supply through 1 Ohm and the ADC load as MIM
+capacitors. The resistors of the surroundings are noiseless in the noise runs, so the noise
+figures below are the filter's own.
+
+Driving the inputs
+------------------
+
+The inputs are the integrating nodes of integrator 1, so the mixer's output resistance is in
+parallel with the integrator's own loss and its capacitance is in parallel with C1. You must drive
+them from a current output of at least 400 kOhm differential, with no more capacitance than given
+above. A lower source resistance adds loss to the first integrator and lowers the DC gain, and
+more capacitance lowers the first integrator's unity-gain frequency, so either one moves the
+ripple and the cutoff. The tuning of ``vc`` takes up a shift of the cutoff but not of the ripple.
+
+The filter sets the common mode of its inputs with the CMFB of integrator 1, so the mixer's
+outputs must be current sources that follow that level. The CMFB trims a common-mode current from
+the mixer, and the ``cm_pulse_recovery`` row shows a 10 uA common-mode pulse of 2 us recovered at
+every corner. A steady common-mode current from the mixer has not been characterised. The input
+and output common mode at each corner are in the operating-point table.
+
+Output and load
+---------------
+
+The output copy of integrator 3 drives R_L, 12 kOhm of res_high_po between ``outp`` and ``outn``,
+inside the IP. Its centre tap is held near vdd/2 by its own 2 x 43 kOhm res_high_po divider, so
+the output common mode needs no CMFB of its own. Full scale at the output is the 10 uA peak of the
+output copy into R_L.
+
+The ADC must be a capacitive load of about 1 pF per side. With 1 pF the pole of R_L/2 and the
+load lies near 26 MHz (6 kOhm and 1 pF), far above the band. A resistive load across the outputs
+lowers the gain in proportion, and a larger capacitance moves that pole down toward the band.
+
+Control voltage
+---------------
+
+``vc`` drives only MOS gates, the triode devices under every NMOS of the cores, the copies and the
+bias replica, so it draws no DC current and its 10 kOhm source drops nothing. The IP has no tuning
+loop of its own, so your system must set ``vc`` for each part and temperature. Each testbench of
+the project finds its own ``vc`` by bisection on the -3 dB frequency (``benches/tune.ctl``), and
+the tuned values are in the tables below.
+
+.. figure:: datasheet_tuning.png
+
+   -3 dB frequency against ``vc`` at tt, ss_cold and ff_hot, with the tuned points circled. Made
+   by ``tools/datasheet.py`` from ``signoff sim mk/datasheet.toml tuning_curve --corner CORNER``
+   and ``signoff sim signoff/baycif.toml tune --corner CORNER`` (transistors, integrator 1
+   extracted).
+
+The curve is flat at the low end of the range, because there the res_high_po resistor beside each
+triode device carries the branch current. Keep ``vc`` on the rising part of the curve.
+
+.. begin generated tuning
+.. Generated by tools/datasheet.py (make datasheet). Do not edit, run it again.
+
+Generated by tools/datasheet.py (make datasheet) from ``signoff sim mk/datasheet.toml tuning_curve
+--corner CORNER`` (transistors, integrator 1 extracted).
+
++--------------------------------+--------------+--------------+--------------+
+| figure                         | tt           | ss_cold      | ff_hot       |
++================================+==============+==============+==============+
+| -3 dB frequency at vc = 0.5 V  | 0.9508 MHz   | 0.7946 MHz   | 1.128 MHz    |
++--------------------------------+--------------+--------------+--------------+
+| -3 dB frequency at vc = 1.4 V  | 2.483 MHz    | 2.516 MHz    | 2.466 MHz    |
++--------------------------------+--------------+--------------+--------------+
+| span, 1.4 V over 0.5 V         | 2.612        | 3.167        | 2.186        |
++--------------------------------+--------------+--------------+--------------+
+
+.. end generated tuning
+
+Supply and power
+----------------
+
+``vdd`` may lie anywhere from 1.62 V to 1.98 V. The bias block is a beta multiplier with a
+start-up circuit, and the ``startup`` rows show that it starts from a supply ramp of 10 us or
+1 ms from 0 V at every corner. The supply current and power below are taken at the operating
+point at the tuned ``vc``. The ``power`` row of the specification is measured separately from a
+transient after start-up.
+
+.. begin generated operating point
+.. Generated by tools/datasheet.py (make datasheet). Do not edit, run it again.
+
+Generated by tools/datasheet.py (make datasheet) from the operating point at the tuned vc in
+``signoff sim mk/datasheet.toml tuning_curve --corner CORNER`` (transistors, integrator 1
+extracted).
+
++--------------------------------+--------------+--------------+--------------+
+| figure                         | tt           | ss_cold      | ff_hot       |
++================================+==============+==============+==============+
+| tuned vc                       | 1.092 V      | 1.102 V      | 1.063 V      |
++--------------------------------+--------------+--------------+--------------+
+| supply                         | 1.8 V        | 1.62 V       | 1.98 V       |
++--------------------------------+--------------+--------------+--------------+
+| supply current                 | 683.2 uA     | 656.2 uA     | 710.3 uA     |
++--------------------------------+--------------+--------------+--------------+
+| power                          | 1.230 mW     | 1.063 mW     | 1.406 mW     |
++--------------------------------+--------------+--------------+--------------+
+| input common mode              | 0.8503 V     | 0.8650 V     | 0.8371 V     |
++--------------------------------+--------------+--------------+--------------+
+| output common mode             | 0.9033 V     | 0.8051 V     | 0.9994 V     |
++--------------------------------+--------------+--------------+--------------+
+
+.. end generated operating point
+
+Performance
+-----------
+
+Every figure below names the run that made it. The filter benches simulate the whole filter on
+transistors, with integrator 1 extracted from its layout (Magic's capacitance extraction) and the
+other blocks from their schematics, with junction areas and estimated wire loads. These rows say
+"transistors" in the source column. signoff's own tables (spec/table.md and spec/values.csv of
+each run) call them met on the schematic, because the filter's configuration is of kind models.
+Integrator 1 in those runs is still its extracted netlist, since signoff/baycif.toml gives the
+cell its layout. The drawn integrator's rows come from the extracted layout against its
+schematic, and rows that come from the Python model of the ladder say "model". The corners are
+those of the specification.
+
+.. begin generated corners
+.. Generated by tools/datasheet.py (make datasheet). Do not edit, run it again.
+
+Generated by tools/datasheet.py (make datasheet) from the corners of ``signoff/baycif.toml``.
+
++------------+----------+----------+--------------+----------------------+
+| corner     | process  | vdd      | temperature  | passives             |
++============+==========+==========+==============+======================+
+| tt         | tt       | 1.8 V    | 27 C         | typical              |
++------------+----------+----------+--------------+----------------------+
+| ss_cold    | ss       | 1.62 V   | -20 C        | res high, cap high   |
++------------+----------+----------+--------------+----------------------+
+| ff_hot     | ff       | 1.98 V   | 85 C         | res low, cap low     |
++------------+----------+----------+--------------+----------------------+
+
+.. end generated corners
+
+The filter
+~~~~~~~~~~
+
+.. begin generated filter table
+.. Generated by tools/datasheet.py (make datasheet). Do not edit, run it again.
+
+Generated by tools/datasheet.py (make datasheet) from the last ``signoff run signoff/baycif.toml``,
+which read SIGNOFF OPEN.
+
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| row                                          | limit          | tt           | ss_cold      | ff_hot       | status     | source       |
++==============================================+================+==============+==============+==============+============+==============+
+| tuning_vc: control voltage that sets the -3  | 0.5 to 1.4 V   | 1.092        | 1.102        | 1.063        | met        | transistors  |
+| dB frequency to 2.1 MHz (transistors)        |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| tuned_f3db: -3 dB frequency at the tuned     | 2.09 to 2.11   | 2.100        | 2.100        | 2.100        | met        | transistors  |
+| control voltage (transistors)                | MHz            |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| ripple: gain ripple from 1 kHz to 1.92 MHz,  | at most 1.5 dB | 0.9733       | 0.9613       | 0.9856       | met        | transistors  |
+| tuned (transistors)                          |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| attenuation_10mhz: attenuation at 10 MHz     | at least 35 dB | 49.24        | 49.59        | 48.92        | met        | transistors  |
+| below the DC gain, tuned (transistors)       |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| offset_sigma: input-referred offset current  | at most 400 nA | 197.5 (sigma | not run      | not run      | met        | transistors  |
+| through the DC gain of one half, untrimmed,  |                | of 30        |              |              |            |              |
+| mismatch sigma (transistors)                 |                | samples)     |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| noise: input-referred noise from .noise, 1   | at most 20 nA  | 13.82        | not run      | not run      | met        | transistors  |
+| kHz to 2.1 MHz, through the DC gain of one   | rms            |              |              |              |            |              |
+| half, tuned (transistors)                    |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| power: supply power after start-up, tuned,   | at most 1.5 mW | 1.229        | not run      | not run      | met        | transistors  |
+| from a transient (transistors)               |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| startup: bias current within 2% of its final | at most 20 us  | 2.850        | 4.550        | 1.410        | met        | transistors  |
+| value after the supply ramp (transistors)    |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| pm_cmfb1: phase margin of the first          | at least 45    | 101.1        | 105.8        | 97.88        | met        | transistors  |
+| integrator's common-mode loop (transistors)  | deg            |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| pm_cmfb2: phase margin of the second         | at least 45    | 116.1        | 120.6        | 112.8        | met        | transistors  |
+| integrator's common-mode loop (transistors)  | deg            |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| pm_cmfb3: phase margin of the third          | at least 45    | 99.07        | 103.8        | 96.01        | met        | transistors  |
+| integrator's common-mode loop (transistors)  | deg            |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| pm_int1: phase margin of the first           | at least 45    | 102.6        | 100.8        | 105.0        | met        | transistors  |
+| integrator's internal loop (transistors)     | deg            |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| pm_int2: phase margin of the second          | at least 45    | 65.02        | 67.98        | 62.09        | met        | transistors  |
+| integrator's internal loop (transistors)     | deg            |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| pm_int3: phase margin of the third           | at least 45    | 106.6        | 104.2        | 109.5        | met        | transistors  |
+| integrator's internal loop (transistors)     | deg            |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| function_passband: 500 kHz tone of a         | -1.5 to 0.5 dB | -0.4590      | -0.4681      | -0.4484      | met        | transistors  |
+| two-tone input, gain relative to DC          |                |              |              |              |            |              |
+| (transistors, every corner)                  |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| function_stopband: 10 MHz tone of a two-tone | at most -35 dB | -49.39       | -49.76       | -49.06       | met        | transistors  |
+| input, gain relative to DC (transistors,     |                |              |              |              |            |              |
+| every corner)                                |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| function_full_scale: 20 uA peak differential | -1.5 to 0.5 dB | -0.4680      | not run      | not run      | met        | transistors  |
+| at 500 kHz, gain relative to DC              |                |              |              |              |            |              |
+| (transistors, typical)                       |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| thd: THD at 14 uA peak differential and 500  | at most -40 dB | -53.67       | not run      | not run      | met        | transistors  |
+| kHz (transistors, typical)                   |                |              |              |              | (stretch)  |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| extracted_ugf: drawn integrator's unity-gain | at most 5 %    | 2.562        | 2.482        | 2.720        | met        | extracted    |
+| frequency against its schematic at the same  |                |              |              |              |            | layout       |
+| control voltage (extracted layout)           |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| model_f3db: Python ladder model against the  | at most 5 %    | not measured | not measured | not measured | not        | model        |
+| transistor filter, -3 dB frequency at the    |                |              |              |              | measured,  |              |
+| same control voltage (model)                 |                |              |              |              | open       |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| output_cm: output common mode against half   | -50 to 50 mV   | 3.330        | -4.883       | 9.452        | met        | transistors  |
+| the supply, two-tone transient from power-up |                |              |              |              |            |              |
+| (transistors)                                |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| cm_power_up_from_rails: integrating nodes    | at most 20 us  | 6.754        | 7.516        | 6.246        | met        | transistors  |
+| started at either rail, every loop closed:   |                |              |              |              |            |              |
+| common mode of all three integrators settled |                |              |              |              |            |              |
+| to 10 mV of its final level, itself within   |                |              |              |              |            |              |
+| 60 mV of vcm (transistors)                   |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| cm_pulse_recovery: 10 uA common-mode pulse   | at most 5 us   | 2.592        | 3.052        | 2.232        | met        | transistors  |
+| into both inputs for 2 us: recovery of all   |                |              |              |              |            |              |
+| three integrators to 10 mV of their final    |                |              |              |              |            |              |
+| level after its end (transistors)            |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| full_scale_headroom: 20 uA peak at 1.8, 1.92 | at least 50 mV | 338.5        | 309.9        | 253.1        | met        | transistors  |
+| and 2.2 MHz, two settled periods each: least |                |              |              |              |            |              |
+| margin of Vds beyond its own VDSAT, read     |                |              |              |              |            |              |
+| through the transient, over every saturated  |                |              |              |              |            |              |
+| device of every integrator and copy          |                |              |              |              |            |              |
+| (transistors)                                |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| full_scale_branch_current: 20 uA peak at     | at least 0.333 | 0.4635       | 0.4459       | 0.4820       | met        | transistors  |
+| 1.8, 1.92 and 2.2 MHz: least current of      |                |              |              |              |            |              |
+| every saturated device of every integrator   |                |              |              |              |            |              |
+| and copy over its own operating-point        |                |              |              |              |            |              |
+| current, so that each bias is at least 1.5   |                |              |              |              |            |              |
+| times its peak (transistors)                 |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| full_scale_triode: 20 uA peak at 1.8, 1.92   | at most 0.5    | 0.2561       | 0.2452       | 0.2742       | met        | transistors  |
+| and 2.2 MHz: largest Vds of every triode     |                |              |              |              |            |              |
+| device on vc over its overdrive, vc less its |                |              |              |              |            |              |
+| threshold at the operating point             |                |              |              |              |            |              |
+| (transistors)                                |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| full_scale_thd: THD of the differential      | at most -40 dB | -49.24       | -48.72       | -49.59       | met        | transistors  |
+| output, harmonics 2 to 5, at 20 uA peak and  |                |              |              |              |            |              |
+| 1.8 MHz (transistors)                        |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| integrator2_dc_gain: integrator 2's DC       | at least 40 dB | 59.19        | 58.58        | 56.05        | met        | transistors  |
+| current gain, magnitude, opened copy over    |                |              |              |              |            |              |
+| node current at 1 kHz, DC point held by a    |                |              |              |              |            |              |
+| slow servo (block bench, transistors)        |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| integrator2_excess_phase: integrator 2's     | at most 0.5    | 0.08628      | 0.07950      | 0.07856      | met        | transistors  |
+| phase lag beyond -90 degrees at 1.93 MHz     | deg            |              |              |              |            |              |
+| with its loss taken out, magnitude (block    |                |              |              |              |            |              |
+| bench, transistors)                          |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| fu_ratio: f_u2/f_u1, gm/(2 pi C) of          | 1.975 to 2.097 | 2.019        | 2.026        | 2.013        | met        | transistors  |
+| integrators 2 and 1 with their losses        |                |              |              |              |            |              |
+| opened, against 2.036 within 3% (block       |                |              |              |              |            |              |
+| bench, transistors)                          |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| pm_least_vc_low: least phase margin of the   | at least 45    | 83.04        | 86.67        | 76.55        | met        | transistors  |
+| six loops, differential and common-mode      | deg            |              |              |              |            |              |
+| drives, at vc = 0.5 V (transistors)          |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| pm_least_vc_high: least phase margin of the  | at least 45    | 61.19        | 63.68        | 58.59        | met        | transistors  |
+| six loops, differential and common-mode      | deg            |              |              |              |            |              |
+| drives, at vc = 1.4 V (transistors)          |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+
+- ``offset_sigma`` is the sigma of 30 mismatch samples, which signoff draws at the typical corner
+  only.
+- ``noise`` is judged at tt only, because the specification gives the noise at the typical corner.
+- ``power`` is judged at tt only, because the specification gives the power at the typical corner.
+- ``function_full_scale`` is judged at tt only, because the full-scale transient is the
+  typical-corner record of the main function.
+- ``thd`` is judged at tt only, because the specification gives THD at the typical corner.
+- ``model_f3db`` is open in signoff/pending (not built: the Python ladder model and its bench do not
+  exist yet; f3db_err_pct will be the magnitude of the percentage difference, so that a model 20%
+  low fails). The run says: there is no [[bench]] named model yet.
+
+.. end generated filter table
+
+The sign-off run draws the offset samples at tt. doc/offset_corners.rst holds the same 30
+samples at ss_cold and ff_hot, and doc/crossings.rst the shortest benches at the crossings of the
+ranges.
+
+The drawn integrator
+~~~~~~~~~~~~~~~~~~~~
+
+.. begin generated drawn table
+.. Generated by tools/datasheet.py (make datasheet). Do not edit, run it again.
+
+Generated by tools/datasheet.py (make datasheet) from the last ``signoff run
+signoff/integrator1.toml``, which read SIGNOFF PASS.
+
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+| row                                          | limit          | tt           | ss_cold      | ff_hot       | status     | source       |
++==============================================+================+==============+==============+==============+============+==============+
+| extracted_ugf: drawn integrator 1's          | at most 5 %    | 2.562        | 2.482        | 2.720        | met        | extracted    |
+| unity-gain frequency, its loss opened,       |                |              |              |              |            | layout       |
+| against its schematic at the same control    |                |              |              |              |            |              |
+| voltage, each loaded by a next-stage input:  |                |              |              |              |            |              |
+| magnitude of the percentage difference,      |                |              |              |              |            |              |
+| every corner (extracted layout)              |                |              |              |              |            |              |
++----------------------------------------------+----------------+--------------+--------------+--------------+------------+--------------+
+
+.. end generated drawn table
+
+Curves
+------
+
+Frequency response
+~~~~~~~~~~~~~~~~~~
+
+.. figure:: datasheet_response.png
+
+   Gain relative to DC at tt, ss_cold and ff_hot, each at its own tuned ``vc``, with the end of
+   the ripple band (1.92 MHz), the -3 dB frequency (2.1 MHz) and 10 MHz marked. Made by
+   ``tools/datasheet.py`` from ``signoff sim signoff/baycif.toml tune --corner CORNER``
+   (transistors, integrator 1 extracted).
+
+Noise
+~~~~~
+
+The noise density is the output density of a ``.noise`` run divided by the DC transimpedance,
+which is how the ``noise`` row refers it to the input.
+
+.. figure:: datasheet_noise.png
+
+   Input-referred noise density from 1 kHz to 2.1 MHz at tt. Made by ``tools/datasheet.py`` from
+   ``signoff sim signoff/baycif.toml noise --corner tt`` (transistors, integrator 1 extracted).
+
+.. begin generated noise
+.. Generated by tools/datasheet.py (make datasheet). Do not edit, run it again.
+
+Generated by tools/datasheet.py (make datasheet) from ``signoff sim signoff/baycif.toml noise
+--corner tt`` (transistors, integrator 1 extracted).
+
++--------------------------------+--------------------+
+| figure                         | tt                 |
++================================+====================+
+| 10 kHz                         | 16.04 pA/sqrt(Hz)  |
++--------------------------------+--------------------+
+| 100 kHz                        | 9.138 pA/sqrt(Hz)  |
++--------------------------------+--------------------+
+| 1 MHz                          | 8.290 pA/sqrt(Hz)  |
++--------------------------------+--------------------+
+| 2 MHz                          | 10.85 pA/sqrt(Hz)  |
++--------------------------------+--------------------+
+| 1 kHz to 2.1 MHz, integrated   | 13.82 nA rms       |
++--------------------------------+--------------------+
+| DC transimpedance at 1 kHz     | 6.148 kOhm         |
++--------------------------------+--------------------+
+
+.. end generated noise
+
+Distortion
+~~~~~~~~~~
+
+THD counts harmonics 2 to 5 of the differential output (``benches/measure.py``). Each tone runs
+from the operating point for at least 5.5 us before two periods are read. The sweep goes past full
+scale to 25 uA. At full scale the ``full_scale_*`` rows of the filter table give the headroom of
+every saturated device and the least branch current at every corner.
+
+.. figure:: datasheet_distortion.png
+
+   THD against the peak differential input at 1.8 MHz and 500 kHz at tt, with full scale (20 uA)
+   and -40 dB marked. Made by ``tools/datasheet.py`` from
+   ``signoff sim mk/datasheet.toml thd_sweep --corner tt`` (transistors, integrator 1 extracted).
+
+.. begin generated distortion
+.. Generated by tools/datasheet.py (make datasheet). Do not edit, run it again.
+
+Generated by tools/datasheet.py (make datasheet) from ``signoff sim mk/datasheet.toml thd_sweep
+--corner tt`` (transistors, integrator 1 extracted).
+
++------------+----------------+----------------+----------------+----------------+
+| input (uA  | output at 1.8  | THD at 1.8 MHz | output at 500  | THD at 500 kHz |
+| peak)      | MHz (mV peak)  | (dB)           | kHz (mV peak)  | (dB)           |
++============+================+================+================+================+
+| 2          | 11.93          | -89.49         | 11.67          | -87.80         |
++------------+----------------+----------------+----------------+----------------+
+| 5          | 29.80          | -73.51         | 29.17          | -71.97         |
++------------+----------------+----------------+----------------+----------------+
+| 10         | 59.47          | -61.50         | 58.32          | -59.70         |
++------------+----------------+----------------+----------------+----------------+
+| 14         | 83.00          | -55.58         | 81.62          | -53.67         |
++------------+----------------+----------------+----------------+----------------+
+| 20         | 117.7          | -49.24         | 116.5          | -47.07         |
++------------+----------------+----------------+----------------+----------------+
+| 25         | 145.7          | -45.23         | 145.5          | -42.73         |
++------------+----------------+----------------+----------------+----------------+
+
+.. end generated distortion
+
+Layout
+------
+
+Only integrator 1 is drawn, as the cell ``integrator1`` with its core, its CMFB, its own loss copy,
+its half copy to integrator 2 and its 2 x 16 MIM units (``layout/integrator1.py``). The bias
+block, integrators 2 and 3 with their CMFBs and copies, and the output load exist as schematics
+only, so the filter cannot yet be placed as one layout.
+
+Each group of fingers is a common-centroid pattern with a dummy finger at each end, and the triode
+devices on ``vc`` follow the pattern of the pairs they degenerate finger for finger. The MIM units
+stand in eight columns of four, one integrating node a column, interleaved between the two nodes.
+Every filter testbench simulates this cell as extracted by Magic, with its wiring capacitance.
+
+.. figure:: layout.png
+
+   The cell ``integrator1``, drawn by ``make layout-plot`` from build/gds/integrator1.gds.
+
+.. begin generated layout
+.. Generated by tools/datasheet.py (make datasheet). Do not edit, run it again.
+
+Generated by tools/datasheet.py (make datasheet) from the last ``signoff run
+signoff/integrator1.toml``, which read SIGNOFF PASS.
+
++----------------------+--------------------------------------------------------------+
+| figure               | integrator1                                                  |
++======================+==============================================================+
+| area                 | 81,989 um2                                                   |
++----------------------+--------------------------------------------------------------+
+| wiring capacitance   | 2,607 fF                                                     |
++----------------------+--------------------------------------------------------------+
+| DRC                  | pass, no violation                                           |
++----------------------+--------------------------------------------------------------+
+| LVS                  | pass, 98 devices and 16 ports match                          |
++----------------------+--------------------------------------------------------------+
+| extraction           | pass                                                         |
++----------------------+--------------------------------------------------------------+
+
+.. end generated layout
+
+Regenerating this datasheet
+---------------------------
+
+``make datasheet`` draws integrator 1, runs ``signoff run`` on signoff/integrator1.toml and
+signoff/baycif.toml, runs the curve benches with ``signoff sim`` into build/datasheet/, and then
+rewrites the generated tables of this file and the four plots in doc/. It needs the same tools as
+``make test``, and takes about 7 minutes with two simulations at a time, most of it in the
+filter's sign-off. The benches ``tuning_curve`` and ``thd_sweep`` are in mk/datasheet.toml, which
+adds them to the filter's configuration outside CI. Every generated table says so in its first
+line.
