@@ -37,7 +37,7 @@ def main():
     axis.set_ylim(-80, 5)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain relative to DC (dB)")
-    axis.set_title("Baycif tuned response, schematic, tt")
+    axis.set_title("Baycif tuned response, tt, integrator 1 extracted")
     axis.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(sys.argv[2])

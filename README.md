@@ -148,7 +148,7 @@ integrator 1's drawn wiring, so it reads f_u2/f_u1 about 2% low and misses that 
 | row | tt extracted | tt schematic | ss_cold extracted | ss_cold schematic | ff_hot extracted | ff_hot schematic |
 |---|---|---|---|---|---|---|
 | tuned `vc` | 1.092 V | 1.076 V | 1.102 V | 1.089 V | 1.063 V | 1.042 V |
-| ripple | 0.97 dB | 0.99 dB | 0.96 dB | 0.98 dB | 0.99 dB | 1.00 dB |
+| ripple | 1.10 dB | 1.12 dB | 1.09 dB | 1.10 dB | 1.11 dB | 1.13 dB |
 | attenuation at 10 MHz | 49.2 dB | 49.3 dB | 49.6 dB | 49.6 dB | 48.9 dB | 49.0 dB |
 | offset sigma, 30 samples | 198 nA | 236 nA | 223 nA | 270 nA | 180 nA | 211 nA |
 | input noise | 13.8 nA | 13.7 nA | | 13.2 nA | | 14.4 nA |
@@ -162,56 +162,96 @@ To rebuild the layout and check it, run `make layout` (or `make layout-plot`, wh
 doc/layout.png) and then `signoff run signoff/integrator1.toml`. `signoff extract
 signoff/integrator1.toml integrator1` writes the extracted netlist to build/extracted/.
 
+## Model
+
+The Python model in `model/` is the ladder's state equations with the errors of its blocks. For
+integrator k, with its unit state I_k (the current of one unit copy),
+
+    s*tau_k*(1 + 1/(s*tau_k*A_k))*(1 + s/(2*pi*p_k)) * I_k = sum of c*(1 + e)*I_j into node k
+                                                            + injected currents
+
+where tau_k is C/gm of the unit copy, A_k the DC gain with its own loss opened (either sign), p_k
+the parasitic pole, and each copy carries its coefficient c (from the ladder, with the sign of its
+wire crossing), its gain error e and its offset. The output is the output copy's current into R_L
+in parallel with the load capacitance. Every node also has its own noise density. `model/ladder.py`
+solves the equations, and `model/blocks.py` fits each parameter from block runs. Because the model
+solves them for a current at each node, a current injected at integrator 2 or at the output is
+referred 2:1 to the input, and with ideal integrators the model gives the ideal ladder (ripple
+1.00 dB in its own band, -3 dB at 2.099 MHz, `tests/test_model.py`).
+
+The `model` bench (`benches/model_bench.py` and `benches/model.sp`) writes the ladder of
+spice/baycif.spice with a probe on the output of every copy (`benches/model_circuit.py`). It tunes
+that filter and measures its response, noise and offset, and then runs its blocks in the same deck
+at the same `vc`, integrator 1 extracted as in every filter bench:
+
+| block run | what it gives |
+|---|---|
+| each integrating node and the output driven alone, every other node held at AC ground by 1 mF | each node's admittance and each copy's transconductance, so tau, A and p of each integrator, each copy's gain error, and the load |
+| every node held | each node's short-circuit noise current |
+| each integrating node held at zero difference by a stiff servo | the offset of every core and every copy |
+
+The figures of `signoff run signoff/baycif.toml` (model, against the transistor filter in the same
+run):
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| -3 dB frequency, model against transistors | at most 5% | 0.18% | 0.16% | 0.21% |
+| ripple of the model | at most 1.5 dB | 1.08 dB | 1.07 dB | 1.09 dB |
+| ripple, model against transistors | at most 0.1 dB | 0.017 dB | 0.016 dB | 0.020 dB |
+| input noise, model against transistors | at most 5% | 0.15% | 0.13% | 0.18% |
+| input offset of the model, sigma of 30 samples | at most 400 nA | 216 nA | | |
+| input offset, model against transistors in each sample | at most 20 nA | 10.6 nA at worst | | |
+
+The first row is the specification's. The others are the project's, each with its bound: 0.1 dB of
+ripple is what a 1% residual loss of an integrator moves, 5% of noise matches the bound of the
+-3 dB frequency, and 20 nA is 5% of the offset limit. The planted fault
+`tests/faults/half_copy_at_unit_width.patch` sizes the half copy cell as a unit copy. Integrator 3's
+copy into integrator 2 then reads a gain error of +33%, and the model's ripple rises to 1.67 dB at
+tt, so the row `model_ripple` fails.
+
+`make records` runs what is too long for CI through the model (doc/records.rst): the response over
+`vc` from 0.5 V to 1.4 V at the three corners, the noise density and each node's share of it, and
+the offset spread of 1,000 draws of the block offsets.
+
 ## Results
 
-Every figure below comes from `signoff run signoff/baycif.toml` with integrator 1 extracted from
-its layout (Magic's capacitance extraction) and the other blocks from their schematics (kit
-devices, junction areas and estimated wire loads). Each testbench tunes `vc` to 2.1 MHz first.
-Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V,
-85 C, res and cap low).
+The full table of every row against its limit at each corner is in the datasheet. Every figure
+below comes from `signoff run signoff/baycif.toml` with integrator 1 extracted from its layout
+(Magic's capacitance extraction) and the other blocks from their schematics (kit devices, junction
+areas and estimated wire loads). Each testbench tunes `vc` to 2.1 MHz first.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | tuned `vc` | 0.5 V to 1.4 V | 1.092 V | 1.102 V | 1.063 V |
-| -3 dB frequency | 2.09 MHz to 2.11 MHz | 2.100 MHz | 2.100 MHz | 2.100 MHz |
-| ripple to 1.92 MHz | at most 1.5 dB | 0.97 dB | 0.96 dB | 0.99 dB |
+| ripple to 1.92 MHz | at most 1.5 dB | 1.10 dB | 1.09 dB | 1.11 dB |
 | attenuation at 10 MHz | at least 35 dB | 49.2 dB | 49.6 dB | 48.9 dB |
 | input offset, sigma of 30 samples | at most 400 nA | 198 nA | | |
-| input noise, 1 kHz to 2.1 MHz | at most 20 nA rms | 13.8 nA | |  |
-| power | at most 1.5 mW | 1.23 mW | |  |
-| start-up, worse of 10 us and 1 ms ramps | at most 20 us | 2.85 us | 4.55 us | 1.41 us |
-| CMFB phase margin, integrators 1, 2, 3 | at least 45 deg | 101, 116, 99 | 106, 121, 104 | 98, 113, 96 |
-| core loop phase margin, integrators 1, 2, 3 | at least 45 deg | 103, 65, 107 | 101, 68, 104 | 105, 62, 110 |
-| 500 kHz tone, two-tone transient | -1.5 dB to 0.5 dB | -0.46 dB | -0.47 dB | -0.45 dB |
-| 10 MHz tone, two-tone transient | at most -35 dB | -49.4 dB | -49.8 dB | -49.1 dB |
-| 20 uA peak at 500 kHz | -1.5 dB to 0.5 dB | -0.47 dB | |  |
-| THD at 14 uA peak, 500 kHz (stretch) | at most -40 dB | -53.7 dB | |  |
-| drawn integrator 1 against its schematic, f_u | at most 5% | 2.56% | 2.48% | 2.72% |
-| output common mode against vdd/2 | within 50 mV | 3 mV | -5 mV | 9 mV |
-| common mode from either rail, settled | at most 20 us | 6.8 us | 7.5 us | 6.2 us |
-| 10 uA common-mode pulse, recovery | at most 5 us | 2.6 us | 3.1 us | 2.2 us |
-| headroom at 20 uA peak, 1.8 to 2.2 MHz | at least 50 mV | 338 mV | 310 mV | 253 mV |
-| least branch current over its bias, same tones | at least 0.333 | 0.46 | 0.45 | 0.48 |
-| triode Vds over its overdrive, same tones | at most 0.5 | 0.26 | 0.25 | 0.27 |
+| input noise, 1 kHz to 2.1 MHz | at most 20 nA rms | 13.8 nA | | |
+| power | at most 1.5 mW | 1.23 mW | | |
 | THD at 20 uA peak, 1.8 MHz | at most -40 dB | -49.2 dB | -48.7 dB | -49.6 dB |
-| integrator 2 DC gain (block bench) | at least 40 dB | 59.2 dB | 58.6 dB | 56.1 dB |
-| integrator 2 excess phase at 1.93 MHz (block bench) | at most 0.5 deg | 0.09 deg | 0.08 deg | 0.08 deg |
-| f_u2/f_u1 (block bench) | 1.975 to 2.097 | 2.019 | 2.026 | 2.013 |
 | least loop margin at vc = 0.5 V and 1.4 V | at least 45 deg | 83, 61 | 87, 64 | 77, 59 |
+| drawn integrator 1 against its schematic, f_u | at most 5% | 2.56% | 2.48% | 2.72% |
 
-The rows from the output common mode down are the project's own, from its design review
-(doc/design_review.rst). The differential core loop cancels to a residual far below 0 dB, which
-cannot encircle -1, so the internal-loop rows read the common-mode drive. The full-scale rows read
-every device of every integrator and copy, integrator 1's extracted fingers each on its own. The
-model and the datasheet are not built yet and are listed in `signoff/pending`, and the design
-failures met so far are in doc/failures.rst.
+Every row of both configurations is met, and the last run of `signoff/baycif.toml` read SIGNOFF
+PASS. `signoff/pending` holds one unmet item of the plan. The tuning span over `vc` from 0.5 V to
+1.4 V is 2.61:1 at tt, 3.17:1 at ss_cold and 2.19:1 at ff_hot (doc/records.rst), against the
+plan's 3:1, and four attempts to widen it are in doc/failures.rst.
 
 Outside CI, `make crossings` runs the shortest benches at the crossings of the ranges
 (doc/crossings.rst) and `make offset-corners` draws the 30 offset samples at ss_cold and ff_hot
 (doc/offset_corners.rst), both with integrator 1 extracted. Every row held at every crossing in
 the last run, and the offset sigma was 223 nA at ss_cold and 180 nA at ff_hot.
 
-![Tuned response at tt, schematic](doc/response.png)
+## Datasheet
+
+[doc/datasheet.rst](doc/datasheet.rst) is the user guide of the IP. It gives the pins, the source
+and load the filter expects, the `vc` tuning curve, the supply current and common modes at each
+corner, every row of both sign-off configurations against its limit, and the response, noise and
+distortion curves, each with the run that made it. `make datasheet` rewrites its tables and plots.
+It runs `signoff run` on both configurations and the curve benches of mk/datasheet.toml (outside
+CI).
+
+![Tuned response at tt, integrator 1 extracted](doc/response.png)
 
 The plot is made by `make sim` (`tools/plot_response.py` from the `tune` run at tt) and committed
 as generated.
@@ -219,8 +259,12 @@ as generated.
 ## Use
 
 You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout, Python 3 with NumPy,
-pytest, matplotlib and gdstk, and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is
-signed off. While items stand in `signoff/pending`, the last line reads SIGNOFF OPEN.
+pytest, matplotlib and gdstk, and `signoff`, the project's sign-off tool. Only a run whose last line
+reads SIGNOFF PASS is signed off. A row of the sign-off that stands in `signoff/pending` makes the
+last line read SIGNOFF OPEN. The file also holds the project's own open items, which CI prints
+before the run.
+
+The IP has no logic, so it has no logic testbench and no OpenROAD flow.
 
 | command | what it does |
 |---|---|
@@ -231,6 +275,8 @@ signed off. While items stand in `signoff/pending`, the last line reads SIGNOFF 
 | `make gmid` | builds the gm/ID tables of the four MOS devices at four corners into build/gmid/ |
 | `make crossings` | runs tune, loops, startup, cmrails and fullscale at the crossings of mk/crossings.toml and writes doc/crossings.rst |
 | `make offset-corners` | runs the 30 offset samples at ss_cold and ff_hot and writes doc/offset_corners.rst |
+| `make records` | runs the model over `vc` at three corners, its noise and its offset spread, and writes doc/records.rst |
+| `make datasheet` | runs both sign-offs and the curve benches, and rewrites the tables and plots of doc/datasheet.rst |
 
 `.ci/run` installs what it uses and calls `make test`. The whole of it takes about two minutes on
 8 cores.
@@ -240,10 +286,11 @@ signed off. While items stand in `signoff/pending`, the last line reads SIGNOFF 
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit for each block, and the top level |
+| model/ | the Python ladder model (`ladder.py`) and its fit to block runs (`blocks.py`) |
 | layout/ | the gdstk script of integrator 1 (`integrator1.py`), its capacitor array (`mim.py`), the kit's layers and shapes (`kit.py`) and the layout plot (`plot.py`) |
-| benches/ | ngspice testbenches, their shared surroundings, the shared tuning search (`tune.ctl`) and loop breaking (`loops.ctl`), the integrator block circuit, and the post scripts with their measurement code (`measure.py`) |
+| benches/ | ngspice testbenches, their shared surroundings, the shared tuning search (`tune.ctl`) and loop breaking (`loops.ctl`), the integrator block circuit, the model bench and its probed ladder, the datasheet's curve benches, and the post scripts with their measurement code (`measure.py`) |
 | signoff/ | the sign-off configurations of the filter and of the drawn integrator 1, the locked limits and the open items |
-| mk/ | the gm/ID make rules and the crossings configuration |
-| tools/ | gm/ID table builder, the response plot and the generators of the crossings and offset tables |
+| mk/ | the gm/ID make rules and the configurations of the crossings, the records and the datasheet curves |
+| tools/ | gm/ID table builder, the response plot and the generators of the crossings and offset tables, the records and the datasheet |
 | tests/ | pytest for the measurement code, the benches, the tables and the layout script, test inputs in tests/cases/, the planted faults in tests/faults/ |
-| doc/ | design review, design failures, the crossings and offset tables, the response plot and the layout plot |
+| doc/ | the datasheet and its plots, design review, design failures, the crossings, offset and model records, the response plot and the layout plot |
