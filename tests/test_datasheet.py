@@ -60,7 +60,7 @@ def test_values_land_at_their_corners():
     text = table()
     print("datasheet test: table of the known case")
     found = rows(text)
-    assert list(found) == ["gain", "noise", "model_error", "offset", "thd", "settle"]
+    assert list(found) == ["gain", "noise", "model_error", "offset", "thd", "settle", "offset_each"]
     assert found["gain"] == ["10 to 12 dB", "11.25", "10.50", "met", "transistors"]
     assert found["settle"][1:4] == ["4.200", "6.500", "missed"]
 
@@ -73,6 +73,13 @@ def test_rows_short_of_corners_say_why():
     assert "``noise`` is judged at tt only, because the noise is given at the typical corner." in flat(text)
     assert found["offset"][1:3] == ["197.5 (sigma of 30 samples)", "not run"]
     assert "``offset`` is the sigma of 30 mismatch samples" in flat(text)
+
+
+def test_row_of_every_sample_shows_its_worst():
+    found = rows(table())
+    print("datasheet test: a row that every sample must hold")
+    assert found["offset_each"][:4] == ["at most 20 nA", "3.990 (worst of 3 samples)", "not run", "met"]
+    assert found["offset_each"][-1] == "model"
 
 
 def test_open_and_missed_rows_are_written_plainly():

@@ -181,13 +181,25 @@ def corner_cells(row, entries, corners, result, path):
     """One cell per corner, with any qualifier of the value in parentheses."""
     unit = row.get("unit", "")
     cells = {corner: [] for corner in corners}
+    samples = {}
     for where, value, entry_unit in entries:
         corner, _, qualifier = where.partition(", ")
+        sample = re.fullmatch(r"(\S+) sample \d+", where)
+        if sample:
+            corner = sample.group(1)
         if corner not in cells:
             raise TableError(f"{path}: row {row['name']} has a value at {where}, not a corner of the configuration")
         if entry_unit != unit:
             raise TableError(f"{path}: row {row['name']} is in {entry_unit!r}, its limit in {unit!r}")
-        cells[corner].append(number(value) + (f" ({qualifier})" if qualifier else ""))
+        if sample:
+            samples.setdefault(corner, []).append(value)
+        else:
+            cells[corner].append(number(value) + (f" ({qualifier})" if qualifier else ""))
+
+    # a row that every sample must hold shows its worst sample
+    for corner, drawn in samples.items():
+        worst = max(drawn) if "max" in row else min(drawn)
+        cells[corner].append(f"{number(worst)} (worst of {len(drawn)} samples)")
 
     judged = set(row.get("corners", corners))
     broken = result.pending or result.status != "pass"

@@ -17,3 +17,11 @@ figure = "tran.settle_us"
 max = 5
 unit = "us"
 about = "settling (transistors)"
+
+[[spec]]
+name = "offset_each"
+figure = "model.ios_err_na"
+max = 20
+samples = 3
+unit = "nA"
+about = "offset of the model against the transistors in each sample (model)"
