@@ -202,9 +202,9 @@ run):
 | input offset of the model, sigma of 30 samples | at most 400 nA | 216 nA | | |
 | input offset, model against transistors in each sample | at most 20 nA | 10.6 nA at worst | | |
 
-The first row is the specification's. The others are the project's, each with its bound: 0.1 dB of
-ripple is what a 1% residual loss of an integrator moves, 5% of noise matches the bound of the
--3 dB frequency, and 20 nA is 5% of the offset limit. The planted fault
+The first row is the specification's. The others are the project's, each with its bound. 0.1 dB of
+ripple is less than a 1% residual loss of integrator 2 moves (0.13 dB), 5% of noise matches the
+bound of the -3 dB frequency, and 20 nA is 5% of the offset limit. The planted fault
 `tests/faults/half_copy_at_unit_width.patch` sizes the half copy cell as a unit copy. Integrator 3's
 copy into integrator 2 then reads a gain error of +33%, and the model's ripple rises to 1.67 dB at
 tt, so the row `model_ripple` fails.
