@@ -153,6 +153,7 @@ def fit_noise(directory, model):
 
 
 def transistor_figures(directory):
+    """Figures of the transistor filter, and its input noise density."""
     path, columns = read(directory, "model_response.txt")
     freq = measure.column(columns, "frequency", path).real
     response = difference(columns, NODES["out"], path)
@@ -164,18 +165,19 @@ def transistor_figures(directory):
     path, columns = read(directory, "model_filter_op.txt")
     figures["offset_a"] = float(np.real(difference(columns, NODES["out"], path))[0]) / gain
     freq, density = read_noise(directory, "model_filter_noise.txt")
-    figures["noise_a"] = measure.integrated_rms(freq, density, NOISE_LOW_HZ, NOISE_HIGH_HZ) / abs(response[0])
-    return figures
+    density = density / abs(response[0])
+    figures["noise_a"] = measure.integrated_rms(freq, density, NOISE_LOW_HZ, NOISE_HIGH_HZ)
+    return figures, density
 
 
 def model_figures(model, noise_freq):
+    """Figures of the model, and its input noise density."""
     model.check()
     figures = model.response(ladder.sweep())
     figures["offset_a"] = model.offset_input()
-    density = np.sqrt(model.noise_output(noise_freq))
-    gain = abs(model.transimpedance([NOISE_LOW_HZ])[0])
-    figures["noise_a"] = measure.integrated_rms(noise_freq, density, NOISE_LOW_HZ, NOISE_HIGH_HZ) / gain
-    return figures
+    density = np.sqrt(model.noise_output(noise_freq)) / abs(model.transimpedance([NOISE_LOW_HZ])[0])
+    figures["noise_a"] = measure.integrated_rms(noise_freq, density, NOISE_LOW_HZ, NOISE_HIGH_HZ)
+    return figures, density
 
 
 def describe(model, gains):
@@ -192,19 +194,18 @@ def describe(model, gains):
     print(f"model: node currents referred to the input at 1 kHz: {referred}", flush=True)
 
 
-def write_record(directory, model, gains, predicted, measured, noise_freq):
+def write_record(directory, model, gains, predicted, measured, noise):
     """Fitted ladder, both sets of figures and both noise spectra, for the records."""
-    path, columns = read(directory, "model_filter_noise.txt")
-    gain = abs(model.transimpedance([NOISE_LOW_HZ])[0])
+    freq, model_density, transistor_density = noise
     record = {
         "integrators": {str(k): dict(dataclasses.asdict(model.integrators[k]), gm=gains[k]) for k in ladder.NODES},
         "copies": {name: dataclasses.asdict(copy) for name, copy in model.copies.items()},
         "load": dataclasses.asdict(model.load),
         "model": predicted,
         "transistors": measured,
-        "noise": {"frequency": list(noise_freq),
-                  "model_input": list(np.sqrt(model.noise_output(noise_freq)) / gain),
-                  "transistor_input": list(measure.column(columns, "onoise_spectrum", path).real / gain),
+        "noise": {"frequency": list(freq),
+                  "model_input": list(model_density),
+                  "transistor_input": list(transistor_density),
                   "nodes": {str(node): list(density) for node, density in model.noise.items()}},
     }
     with open(os.path.join(directory, "model_fit.json"), "w") as handle:
@@ -217,15 +218,15 @@ def report(directory, copies):
     noise_freq = fit_noise(directory, model)
     describe(model, gains)
 
-    predicted = model_figures(model, noise_freq)
-    measured = transistor_figures(directory)
+    predicted, model_density = model_figures(model, noise_freq)
+    measured, transistor_density = transistor_figures(directory)
     for name, unit, scale in (("f3db_hz", "MHz", 1e-6), ("ripple_db", "dB", 1), ("atten_10m_db", "dB", 1),
                               ("dc_transimpedance", "kOhm", 1e-3), ("noise_a", "nA rms", 1e9),
                               ("offset_a", "nA", 1e9)):
         print(f"model: {name} {predicted[name] * scale:.5g} {unit} from the model, "
               f"{measured[name] * scale:.5g} {unit} from the transistors", flush=True)
 
-    write_record(directory, model, gains, predicted, measured, noise_freq)
+    write_record(directory, model, gains, predicted, measured, (noise_freq, model_density, transistor_density))
     measure.emit("f3db_err_pct", ladder.f3db_error_pct(predicted["f3db_hz"], measured["f3db_hz"]))
     measure.emit("f3db_mhz", predicted["f3db_hz"] / 1e6)
     measure.emit("ripple_db", predicted["ripple_db"])

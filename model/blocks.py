@@ -51,6 +51,11 @@ def phase_deg(value):
     return math.degrees(math.atan2(value.imag, value.real))
 
 
+def pole_of(unity, lag):
+    """Frequency of the single pole that lags by lag degrees at unity, negative for a lead."""
+    return unity / math.tan(math.radians(lag)) if lag != 0 else math.inf
+
+
 def integrator(freq, admittance, copies):
     """One integrator from its node run, with every other node held.
 
@@ -79,11 +84,10 @@ def integrator(freq, admittance, copies):
 
     # unity-gain frequency, then the copies' lag there, twice over
     node = admittance
-    pole = math.inf
     for _ in range(2):
         unity = unity_gain_frequency(freq, node, gm)
         lag = -float(np.mean([phase_deg(at(freq, values, unity) / coefficient) for coefficient, values in cross]))
-        pole = unity / math.tan(math.radians(lag)) if lag != 0 else math.inf
+        pole = pole_of(unity, lag)
         node = admittance.copy()
         for name, (coefficient, values, own) in copies.items():
             if own:
@@ -94,7 +98,7 @@ def integrator(freq, admittance, copies):
     loss = at(freq, node, LOW_HZ).real
     capacitive = at(freq, node, unity) - loss
     lag += phase_deg(capacitive) - 90
-    pole = unity / math.tan(math.radians(lag)) if lag != 0 else math.inf
+    pole = pole_of(unity, lag)
     dc_gain = gm / loss if loss != 0 else math.inf
     return ladder.Integrator(tau=1 / (2 * math.pi * unity), dc_gain=dc_gain, pole_hz=pole), gm, errors
 
