@@ -46,8 +46,11 @@ def load_record(folder):
     path = folder / "model_fit.json"
     if not path.is_file():
         raise RecordError(f"{path.relative_to(ROOT)} missing, the run failed (see its command.log)")
-    with open(path) as handle:
-        return json.load(handle)
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except json.JSONDecodeError as error:
+        raise RecordError(f"{path.relative_to(ROOT)} is no record ({error})") from None
 
 
 # tuning over vc
