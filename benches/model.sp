@@ -90,14 +90,9 @@ alter gservo3 gain = 0
 * block responses, one node driven and every other node held
 alter imix acmag = 0
 foreach node 1 2 3 o
-  alter chold1p = 1m
-  alter chold1n = 1m
-  alter chold2p = 1m
-  alter chold2n = 1m
-  alter chold3p = 1m
-  alter chold3n = 1m
-  alter choldop = 1m
-  alter choldon = 1m
+  foreach hold 1p 1n 2p 2n 3p 3n op on
+    alter chold{$hold} = 1m
+  end
   alter chold{$node}p = 0
   alter chold{$node}n = 0
   if $node = 1
@@ -115,14 +110,9 @@ foreach node 1 2 3 o
 end
 
 * node noise with every node held
-alter chold1p = 1m
-alter chold1n = 1m
-alter chold2p = 1m
-alter chold2n = 1m
-alter chold3p = 1m
-alter chold3n = 1m
-alter choldop = 1m
-alter choldon = 1m
+foreach hold 1p 1n 2p 2n 3p 3n op on
+  alter chold{$hold} = 1m
+end
 alter idrive2 acmag = 1
 alter idrive3 acmag = 1
 alter idriveo acmag = 1
