@@ -18,7 +18,7 @@ PREFIX = "xfilter.xloops"
 TOP = os.path.join(simulate.ROOT, "spice", "baycif.spice")
 
 # judged blocks, and the drawn cell that holds some of them
-BLOCKS = ("integrator", "copy", "halfcopy")
+BLOCKS = ("integrator", "replica", "copy", "halfcopy")
 DRAWN = "integrator1"
 DRAWN_SCHEMATIC = [os.path.join(simulate.ROOT, "spice", f"{name}.spice")
                    for name in (DRAWN, "integrator", "cmfb", "copy", "halfcopy")]

@@ -25,9 +25,10 @@ cinn_1 inn 0 1p
 
 * integrator 2 under test
 xint2 vdd vss vc a2p a2n a2p a2n m2 pbias cp2 integrator
+xrep2 vdd vss vc a2p a2n cp2 replica
 xcm2 vdd vss a2p a2n vcm m2 nbias pbias cmfb
-xc2p a2p vss sky130_fd_pr__cap_mim_m3_1 w=55.4 l=55.4
-xc2n a2n vss sky130_fd_pr__cap_mim_m3_1 w=55.4 l=55.4
+xc2p a2p vss sky130_fd_pr__cap_mim_m3_1 w=54.4 l=54.4
+xc2n a2n vss sky130_fd_pr__cap_mim_m3_1 w=54.4 l=54.4
 xk21a vdd vss vc a2p a2n cp2 l1p l1n copy
 xk21b vdd vss vc a2p a2n cp2 l1p l1n copy
 xk23a vdd vss vc a2p a2n cp2 k23p k23n copy
@@ -55,8 +56,8 @@ xcadcn_3 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * quiet integrator, sized as integrator 2 and made lossy by a unit copy
 xint2_q vdd vss vc qp qn qp qn mq pbias cpq integrator
 xcm2_q vdd vss qp qn vcm mq nbias pbias cmfb
-xc2p_q qp vss sky130_fd_pr__cap_mim_m3_1 w=55.4 l=55.4
-xc2n_q qn vss sky130_fd_pr__cap_mim_m3_1 w=55.4 l=55.4
+xc2p_q qp vss sky130_fd_pr__cap_mim_m3_1 w=54.4 l=54.4
+xc2n_q qn vss sky130_fd_pr__cap_mim_m3_1 w=54.4 l=54.4
 xk33_q vdd vss vc qp qn cpq qp qn copy
 
 * load integrator 1, with its own loss and the mixer

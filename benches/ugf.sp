@@ -40,8 +40,8 @@ cinnl ln 0 1p
 * next stage of the half copy, an input as integrator 2's, made lossy by a unit copy
 xinth vdd 0 vc hp hn hp hn mh pbias cph integrator
 xcmh vdd 0 hp hn vcm mh nbias pbias cmfb
-xchp hp 0 sky130_fd_pr__cap_mim_m3_1 w=55.4 l=55.4
-xchn hn 0 sky130_fd_pr__cap_mim_m3_1 w=55.4 l=55.4
+xchp hp 0 sky130_fd_pr__cap_mim_m3_1 w=54.4 l=54.4
+xchn hn 0 sky130_fd_pr__cap_mim_m3_1 w=54.4 l=54.4
 xkh vdd 0 vc hp hn cph hp hn copy
 
 * estimated wire loads of the next stages

@@ -18,9 +18,10 @@ xint1 vdd vss vc inp inn g1p g1n m1o m1i inp inn a2n a2p vcm nbias pbias integra
 
 * integrator 2
 xint2 vdd vss vc a2p a2n g2p g2n m2i pbias cp2 integrator
+xrep2 vdd vss vc a2p a2n cp2 replica
 xcm2 vdd vss a2p a2n vcm m2o nbias pbias cmfb
-xc2p a2p vss sky130_fd_pr__cap_mim_m3_1 w=55.4 l=55.4
-xc2n a2n vss sky130_fd_pr__cap_mim_m3_1 w=55.4 l=55.4
+xc2p a2p vss sky130_fd_pr__cap_mim_m3_1 w=54.4 l=54.4
+xc2n a2n vss sky130_fd_pr__cap_mim_m3_1 w=54.4 l=54.4
 
 * integrator 3
 xint3 vdd vss vc a3p a3n g3p g3n m3i pbias cp3 integrator

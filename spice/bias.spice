@@ -48,6 +48,6 @@ xunit_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 p
 * vcm is the level at which a unit copy carries twice its current.
 xrep_p vcm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=8 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xrep_n vcm vcm rep_s vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrep_t rep_s vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrep_t rep_s vc vss vss sky130_fd_pr__nfet_01v8_lvt w=8.8 l=8 nf=2 ad=2.55 as=2.55 pd=18.18 ps=18.18
 xrep_r rep_s vss vss sky130_fd_pr__res_high_po w=0.69 l=68
 .ends bias

@@ -6,8 +6,8 @@ xm1 outp xp sp vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=2.9 as=2.9 pd=20.58 
 xm2 outn xn sn vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * triode devices at half the unit width, resistors at twice the unit value
-xm3 sp vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4 sn vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3 sp vc vss vss sky130_fd_pr__nfet_01v8_lvt w=8.8 l=8 nf=2 ad=2.55 as=2.55 pd=18.18 ps=18.18
+xm4 sn vc vss vss sky130_fd_pr__nfet_01v8_lvt w=8.8 l=8 nf=2 ad=2.55 as=2.55 pd=18.18 ps=18.18
 xr1 sp vss vss sky130_fd_pr__res_high_po w=0.69 l=68
 xr2 sn vss vss sky130_fd_pr__res_high_po w=0.69 l=68
 

@@ -6,8 +6,8 @@
 * The gates are diode-connected through gp and gn, which the top level ties to the nodes.
 xm1p xp gp s1p vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm1n xn gn s1n vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xt1p s1p vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xt1n s1n vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xt1p s1p vc vss vss sky130_fd_pr__nfet_01v8_lvt w=8.8 l=8 nf=2 ad=2.55 as=2.55 pd=18.18 ps=18.18
+xt1n s1n vc vss vss sky130_fd_pr__nfet_01v8_lvt w=8.8 l=8 nf=2 ad=2.55 as=2.55 pd=18.18 ps=18.18
 xr1p s1p vss vss sky130_fd_pr__res_high_po w=0.69 l=68
 xr1n s1n vss vss sky130_fd_pr__res_high_po w=0.69 l=68
 
@@ -16,8 +16,8 @@ xr1n s1n vss vss sky130_fd_pr__res_high_po w=0.69 l=68
 * as well and lifts integrator 2's DC gain above 40 dB.
 xm2p xp gn s2p vss sky130_fd_pr__nfet_01v8 w=10.25 l=4 nf=2 ad=2.97 as=2.97 pd=21.08 ps=21.08
 xm2n xn gp s2n vss sky130_fd_pr__nfet_01v8 w=10.25 l=4 nf=2 ad=2.97 as=2.97 pd=21.08 ps=21.08
-xt2p s2p vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4.1 l=8 nf=2 ad=1.19 as=1.19 pd=8.78 ps=8.78
-xt2n s2n vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4.1 l=8 nf=2 ad=1.19 as=1.19 pd=8.78 ps=8.78
+xt2p s2p vc vss vss sky130_fd_pr__nfet_01v8_lvt w=9.02 l=8 nf=2 ad=2.62 as=2.62 pd=18.62 ps=18.62
+xt2n s2n vc vss vss sky130_fd_pr__nfet_01v8_lvt w=9.02 l=8 nf=2 ad=2.62 as=2.62 pd=18.62 ps=18.62
 xr2p s2p vss vss sky130_fd_pr__res_high_po w=0.69 l=66.3
 xr2n s2n vss vss sky130_fd_pr__res_high_po w=0.69 l=66.3
 
@@ -38,8 +38,8 @@ xm5n xn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=8 nf=2 ad=1.39 as=1.39 p
 * of the nodes and the copy passes only their difference, at power-up too.
 xm6p cp xp s6p vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm6n cp xn s6n vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xt6p s6p vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xt6n s6n vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xt6p s6p vc vss vss sky130_fd_pr__nfet_01v8_lvt w=8.8 l=8 nf=2 ad=2.55 as=2.55 pd=18.18 ps=18.18
+xt6n s6n vc vss vss sky130_fd_pr__nfet_01v8_lvt w=8.8 l=8 nf=2 ad=2.55 as=2.55 pd=18.18 ps=18.18
 xr6p s6p vss vss sky130_fd_pr__res_high_po w=0.69 l=68
 xr6n s6n vss vss sky130_fd_pr__res_high_po w=0.69 l=68
 * replica diode, the unit copy's source at 22 uA

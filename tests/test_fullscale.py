@@ -22,7 +22,7 @@ VC = 0.9
 VTH = 0.5
 VDSAT = 0.2
 
-BLOCK_FILES = ["bias", "integrator", "cmfb", "copy", "halfcopy"]
+BLOCK_FILES = ["bias", "integrator", "replica", "cmfb", "copy", "halfcopy"]
 
 
 # netlists as a testbench gets them
@@ -297,6 +297,8 @@ def test_schematic_lists_every_integrator_and_copy(schematic_devices):
     for stage in ("xint1.xloss", "xint1.xhalf", "xk21a", "xk21b", "xk32", "xk23a", "xk23b", "xk33", "xk3o"):
         expected |= {f"{stage}.{name}": False for name in copy}
         expected |= {f"{stage}.{name}": True for name in copy_triode}
+    expected |= {"xrep2.xm6p": False, "xrep2.xm6n": False, "xrep2.xm7": False,
+                 "xrep2.xt6p": True, "xrep2.xt6n": True}
     print(f"{len(found)} devices listed, {len(expected)} expected")
     assert {name: device.triode for name, device in found.items()} == expected
     assert all(device.sign == 1 and not device.realises for device in schematic_devices)
