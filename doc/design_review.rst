@@ -303,3 +303,56 @@ Review of the revised plan
      - The beta multiplier's diode side sits on a lift diode, which cuts the spread of the
        branch current to about 4% between ss_cold and tt.
      - ``startup`` bench, row ``power``, and the ``full_scale_branch_current`` row at ss_cold.
+
+Review of the built filter
+--------------------------
+
+The filter built to the revised plan met every row at tt, ss_cold and ff_hot. It was then tried
+at the other ends of the specification's ranges. These corners pair the slow process with heat
+and the fast process with cold, where mobility and threshold no longer partly cancel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - TR-1
+     - At ss, 1.62 V, 85 C with res and cap high, no vc up to 1.8 V reached 2.1 MHz (1.97 MHz),
+       so every tuned bench stopped. At tt and 85 C the tuned vc was 1.395 V.
+     - serious
+     - ss_hot and ff_cold are locked corners. The triode devices on vc are 2.2 times as wide,
+       and integrator 2 has a second replica pair, which keeps its common-mode loop stable at
+       vc = 1.4 V where the wider triode devices raise its transconductance.
+     - ``tune`` rows and the ``reach`` bench (rows ``reach_high``, ``reach_low``,
+       ``tuned_vc_window``) at the five corners, and every other row at the five corners.
+   * - TR-2
+     - At a fixed vc the cutoff follows the triode devices' mobility. vc = 1.08 V, tuned at tt
+       and 27 C, gave 2.46 MHz at -20 C and 1.80 MHz at 85 C.
+     - serious
+     - Not fixed in this filter. An automatic tuner is the fix. ``make records`` tabulates the
+       cutoff at the vc tuned at 27 C over -20 C to 85 C, so that the size of the correction is
+       on record.
+     - ``make records`` (doc/records.rst).
+   * - TR-3
+     - The tuning curve is flat below the triode devices' threshold, where the resistors alone
+       set the conductance. A loop that drives vc there sees no gain.
+     - moderate
+     - A row reads the least slope of the cutoff over each 25 mV step from 0.575 V, 0.1 V below
+       the least tuned vc that the ``tuned_vc_window`` row allows, up to 1.4 V. It is not met
+       (doc/failures.rst, "Reach at five corners").
+     - ``reach`` bench, row ``reach_slope``, open in ``signoff/pending``.
+   * - TR-4
+     - The DC transimpedance follows R_L's sheet resistance, 5.2 kOhm to 7.2 kOhm over the
+       crossings, and the datasheet gave it at tt only.
+     - minor
+     - The datasheet gives the DC transimpedance at every corner.
+     - ``make datasheet``.
+   * - TR-5
+     - The datasheet stated -20 C to 85 C while no run covered the slow process at 85 C.
+     - minor
+     - Follows from TR-1. The five corners cover both temperature ends with both process ends.
+     - ``signoff run signoff/baycif.toml`` at the five corners.

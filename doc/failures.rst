@@ -232,8 +232,92 @@ integrator 2's internal loop at 1.4 V read -57 deg at ff_hot.
 
 The floor needs a weak branch at low ``vc`` and the ceiling a strong one at high ``vc``, and each end
 runs into a loop margin first. The loops at 0.5 V lose their gain, and integrator 2's core loop
-loses its margin at 1.4 V. The design keeps its resistors and its triode devices, and the span stays open in
-``signoff/pending`` with its best figure, 2.19:1 at ff_hot.
+loses its margin at 1.4 V. The design kept its resistors and its triode devices.
+
+The ``reach`` bench now measures the span at the five corners as the row ``tuning_span``. With the
+wider triode devices of the reach fix it reads 3.43:1 at tt, 4.17:1 at ss_cold, 3.23:1 at
+ss_hot, 3.59:1 at ff_cold and 2.83:1 at ff_hot on the schematic, so it stays open in
+``signoff/pending`` at ff_hot.
+
+Reach at five corners
+---------------------
+
+At ss, 1.62 V and 85 C with high resistors and capacitors, no ``vc`` up to 1.8 V reached 2.1 MHz
+(1.97 MHz), so the tuning search could not bracket the target and every tuned bench stopped. The
+triode devices set the transconductance, and their conductance follows mobility, which falls by
+about 40% from -20 C to 85 C. The threshold falls with heat too, but at 0.6 V of overdrive it makes
+up only a third of the loss. Together with the MIM spread of 11% each way, the cutoff at a fixed
+``vc`` = 1.4 V was 1.80 MHz at ss_hot against 3.53 MHz at ff_cold (schematic, ``signoff sim
+signoff/baycif.toml reach --corner ss_hot,ff_cold --schematic``). The first cut had been sized at
+corners where heat came with the fast process and cold with the slow one.
+
+Every triode device on ``vc`` is now 2.2 times as wide at the same length, in the copies, the
+cores, the replica pairs and the bias replica. ``vc`` = 1.4 V then gives 2.41 MHz at ss_hot on the
+schematic, and the tuned ``vc`` lies between 0.70 V (ff_cold) and 1.05 V (ss_hot). Integrator 2's
+MIM went from 55.4 um to 54.4 um square, to keep f_u2/f_u1 centred with the gates of its second
+replica pair on its nodes (below).
+
+Integrator 2's common-mode loop at vc = 1.4 V
+---------------------------------------------
+
+With the wider triode devices, ``loops_high`` read -52 to -58 deg for integrator 2's internal loop
+in its common-mode drive at every corner (schematic). The loop gain showed a sharp peak near
+0.88 MHz at tt, where its phase turned through +90 deg and on to -180 deg. Integrator 2 feeds four
+unit copies, so its replica diode drives 19 pF of PMOS gates on ``cp2``, with a pole near 1 MHz.
+Above that pole the copies' sources no longer follow the common mode of their gates, and the
+copies into integrators 1 and 3 pass it on and back through their half copies. Attempts 3 and 4
+of the tuning span below failed on the same loop. Integrator 2 now has a second replica pair and
+diode on ``cp2`` (``spice/replica.spice``), which doubles the node's transconductance. The loop
+reads 56 deg to 64 deg at ``vc`` = 1.4 V and 66 deg to 78 deg at the tuned ``vc`` (schematic). It
+costs 22 uA, and the power at tt is 1.27 mW.
+
+Rows still open at ff_cold and the tuning slope
+-----------------------------------------------
+
+Three rows that the filter met at tt, ss_cold and ff_hot are missed at ff_cold, and the slope row
+is missed at most corners. The figures in this section come from scratch copies of the schematic
+with the sizes scaled as each attempt says, run with ``signoff sim signoff/baycif.toml tune
+fullscale integrator reach --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic``.
+
+* ``full_scale_triode`` reads 0.91 at ff_cold against its limit of 0.5 (0.63 before the wider
+  triode devices). ff_cold tunes at ``vc`` = 0.70 V, only 0.25 V above the triode devices'
+  threshold, while each carries its branch current with about 0.2 V across it at full scale.
+* ``integrator2_excess_phase`` reads 0.69 deg at ff_cold against 0.5 deg. The wider triode
+  devices put more channel capacitance on the branches' source nodes, and at ff_cold, where the
+  degeneration is weakest, its zero comes closest to the band.
+* ``reach_slope`` reads below 0.5 MHz/V at ss_cold, tt and ff_cold, because the triode devices
+  are still off at 0.575 V to 0.62 V there and the resistors alone set a flat floor.
+
+The three rows pull against the reach. At a fixed ``vc`` the cutoff spreads 1.94:1 between
+ff_cold and ss_hot, so the strong triode device that ss_hot needs at 1.4 V brings ff_cold's tuned
+``vc`` down to its threshold. There a triode device has little overdrive against its own drop,
+and the resistor floor is still flat.
+
+Attempt 1. Triode devices twice as wide and resistors twice as long, to lower the floor. The
+resistors could no longer carry the branch current at low ``vc``, and the cutoff fell instead of
+rising from 0.5 V to 0.65 V at ss_cold (0.78 MHz to 0.41 MHz).
+
+Attempt 2. Saturated NMOS devices on the integrating nodes at twice the W/L with the same gate
+area, triode devices 1.6 times as wide and resistors 1.4 times as long, so that the saturated
+devices limit the ceiling less. ss_hot reached 2.48 MHz and ff_cold tuned at 0.76 V, but
+``full_scale_triode`` read 0.80 at ff_cold and 0.47 at tt, and the excess phase read 0.92 deg at
+ff_cold and 0.62 deg at tt.
+
+Attempt 3. Triode devices at L = 4 um and 1.1 times as wide, the same W/L as the design at half
+its gate area. The excess phase fell to 0.10 deg at ff_cold, but ``full_scale_triode`` read 0.94
+at ff_cold and 0.516 at ff_hot, a row met before. At L = 6 um and 0.75 times the width, the excess
+phase held at every corner (0.35 deg at most), but ``full_scale_triode`` read 0.504 at tt, 0.528
+at ff_hot and 0.95 at ff_cold.
+
+Attempt 4. On the sizes of attempt 2, branch currents 12% higher at ss_hot and 8% lower at
+ff_cold, a stand-in for a bias that tracks temperature, set by the PMOS unit of the bias block in
+two scratch copies. The
+cutoff at 1.4 V rose 3.6% at ss_hot, but at ff_cold the cutoff at 0.75 V rose from 1.91 MHz to
+2.02 MHz, because a smaller current leaves less drop across the triode device and raises its
+conductance. ff_cold's tuned ``vc`` fell, which is the wrong way for all three rows.
+
+The design keeps the triode devices at 2.2 times the width and L = 8 um, which misses these rows
+only at ff_cold and in the slope. They stay in ``signoff/pending`` with their figures.
 
 Planted faults that did not serve
 ---------------------------------
