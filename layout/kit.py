@@ -67,7 +67,9 @@ def cut_row(cell, layer, x0, x1, yc, size, space, vertical=False):
     """
     n = max(1, int(math.floor((x1 - x0 - size) / (size + space))) + 1)
     span = n * size + (n - 1) * space
-    start = x0 + (x1 - x0 - span) / 2
+    # Snap the first cut only and step from it by the pitch. A row centred on half the grid,
+    # snapped cut by cut, rounds its cuts both ways and can close a gap by 5 nm.
+    start = snap(x0 + (x1 - x0 - span) / 2)
     for i in range(n):
         c = snap(start + i * (size + space))
         if vertical:
