@@ -40,11 +40,11 @@ RES_PITCH = 2.4
 
 # triode devices on vc, laid out as the saturated devices they degenerate
 TRIODE = {
-    "t1p": (2, "vss", "vc", "s1p"), "t1n": (2, "vss", "vc", "s1n"),
-    "t2p": (2.05, "vss", "vc", "s2p"), "t2n": (2.05, "vss", "vc", "s2n"),
-    "t6p": (2, "vss", "vc", "s6p"), "t6n": (2, "vss", "vc", "s6n"),
-    "k3": (2, "vss", "vc", "ksp"), "k4": (2, "vss", "vc", "ksn"),
-    "h3": (2, "vss", "vc", "hsp"), "h4": (2, "vss", "vc", "hsn"),
+    "t1p": (4.4, "vss", "vc", "s1p"), "t1n": (4.4, "vss", "vc", "s1n"),
+    "t2p": (4.51, "vss", "vc", "s2p"), "t2n": (4.51, "vss", "vc", "s2n"),
+    "t6p": (4.4, "vss", "vc", "s6p"), "t6n": (4.4, "vss", "vc", "s6n"),
+    "k3": (4.4, "vss", "vc", "ksp"), "k4": (4.4, "vss", "vc", "ksn"),
+    "h3": (4.4, "vss", "vc", "hsp"), "h4": (4.4, "vss", "vc", "hsn"),
 }
 TRIODE_PATTERN = ["k3", "k4", "h3", "t2p", "t1p", "t6p", "t6n", "t1n", "t2n", "h4", "k4", "k3"]
 
