@@ -108,7 +108,7 @@ the capacitor array. The GDS is built into build/gds/ and is never committed.
 
 ![Integrator 1 layout](doc/layout.png)
 
-The cell is 290.0 um x 282.7 um, 81,989 um2 (`signoff run signoff/integrator1.toml`). The
+The cell is 290.0 um x 285.2 um, 82,702 um2 (`signoff run signoff/integrator1.toml`). The
 transistors sit in five rows of fingers above the poly resistors, and the MIM array is at the
 bottom. Each group of fingers is a common-centroid pattern with a dummy finger at each end, so
 every device has its centroid at the middle of its group. The triode devices on `vc` follow the
@@ -134,10 +134,16 @@ common centroid and the GDS for one label on metal for each port.
 and runs the `ugf` bench on Magic's capacitance extraction at every corner. The `ugf` bench drives
 the extracted cell and its schematic side by side at `vc` = 1.09 V, each with its loss opened into
 a next-stage input, and prints the difference of their unity-gain frequencies. Its last run read
-SIGNOFF PASS, with 2607 fF of wiring capacitance and the drawn cell 2.48% to 2.72% slow. The drawn
-wiring adds about 0.33 pF to each integrating node, and the MIM units are cut to 19.63 um so that
-the extracted node holds the 12.85 pF of the plan. `signoff/baycif.toml` gives the cell its
-layout, so every filter testbench simulates integrator 1 as extracted.
+SIGNOFF PASS, with 2629 fF of wiring capacitance. The drawn cell is slower than its schematic at
+each of the five corners by the figures in the table, against a locked limit of 5%.
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| extracted_ugf | 2.58% | 2.51% | 2.48% | 2.69% | 2.73% |
+
+The drawn wiring adds about 0.33 pF to each integrating node, and the MIM units are cut to
+19.63 um so that the extracted node holds the 12.85 pF of the plan. `signoff/baycif.toml` gives
+the cell its layout, so every filter testbench simulates integrator 1 as extracted.
 
 The table sets the extracted filter (`signoff run signoff/baycif.toml`, and `make offset-corners`
 for the offset at ss_cold and ff_hot, integrator 1 extracted) against its schematic
