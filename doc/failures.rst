@@ -174,6 +174,11 @@ configurations (``--only drc,lvs,pex``). These are the failures met on the way.
 * The drawn wiring adds about 0.33 pF to each integrating node of integrator 1 (extracted netlist,
   with the 21 fF between the nodes counted twice). The MIM units were cut from 19.89 um to 19.63 um
   square to hold the node at the 12.85 pF of the plan.
+* With the triode devices widened to 4.4 um fingers, the pair band above them moved up 2.4 um and
+  its 5.125 um fingers broke licon.2 in KLayout and Magic (36 gaps of 0.335 um, ``signoff run
+  signoff/integrator1.toml``). Their licon columns are centred on half the grid, and each cut was
+  snapped on its own, so the cuts rounded both ways. A cut row now snaps its first cut and steps
+  the rest by the pitch, and DRC is clean in both decks.
 
 Ripple read between sweep points
 --------------------------------
