@@ -56,7 +56,7 @@ cwch cph 0 20f
 * supply and control voltage
 * The control voltage is the tuned one at tt, held at every corner.
 vsupply supply 0 dc {vdd}
-vvc vcset 0 dc 1.09
+vvc vcset 0 dc 0.78
 
 * integrator 1 from the netlist, gates and common-mode loop closed as in the filter
 xcell vddc 0 vcc cxp cxn cxp cxn ccm ccm clp cln chp chn vcmc nbiasc pbiasc integrator1
