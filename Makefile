@@ -12,7 +12,7 @@ include mk/gmid.mk
 all: gmid sim
 
 # tuned response at tt
-sim:
+sim: layout
 	$(SIGNOFF) sim signoff/baycif.toml tune --corner tt
 	$(PYTHON) tools/plot_response.py $(SIM_RUN)/response.txt doc/response.png
 
@@ -38,10 +38,10 @@ signoff: layout
 test: gmid pytest signoff
 
 # crossings of the ranges and the offset at the slow and fast corners, outside CI
-crossings:
+crossings: layout
 	$(PYTHON) tools/crossings.py --signoff $(SIGNOFF)
 
-offset-corners:
+offset-corners: layout
 	$(PYTHON) tools/offset_corners.py --signoff $(SIGNOFF)
 
 # the model over vc, its noise and its offset spread, outside CI
