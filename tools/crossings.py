@@ -8,7 +8,7 @@ import tomllib
 from corner_runs import ROOT, RunError, limit_text, load_rows, rst_table, simulate_all
 
 CONFIG = "mk/crossings.toml"
-BENCHES = ["tune", "loops", "startup", "cmrails", "fullscale"]
+BENCHES = ["tune", "loops", "startup", "cmrails", "fullscale", "reach"]
 
 ABOUT = {
     "tune": "Tuning search and tuned response",
@@ -16,6 +16,7 @@ ABOUT = {
     "startup": "Start-up from supply ramps",
     "cmrails": "Common mode from the rails and after a pulse",
     "fullscale": "Full scale at 1.8, 1.92 and 2.2 MHz",
+    "reach": "Cutoff at vc = 0.5 V and 1.4 V and the least slope between",
 }
 
 
