@@ -8,7 +8,7 @@ import time
 from corner_runs import ROOT, RunError, limit_text, load_rows, rst_table, simulate
 
 CONFIG = "signoff/baycif.toml"
-CORNERS = ["ss_cold", "ff_hot"]
+CORNERS = ["ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 SAMPLES = 30
 ROW = "offset_sigma"
 
@@ -67,7 +67,8 @@ def main():
         "===================================",
         "",
         f"CI draws the offset samples at tt only. These runs draw the same {SAMPLES} mismatch samples",
-        f"at ss_cold and ff_hot with ``signoff sim {CONFIG} offset --corner NAME --samples {SAMPLES}``.",
+        f"at {', '.join(CORNERS[:-1])} and {CORNERS[-1]} with",
+        f"``signoff sim {CONFIG} offset --corner NAME --samples {SAMPLES}``.",
         f"The sigma is the statistic of the row {ROW} ({limit_text(row)}), and the spread is the",
         "least and greatest sample that signoff printed. Integrator 1 is extracted from its layout,",
         "with each finger drawn on its own, and the other blocks are their schematics.",

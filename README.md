@@ -238,9 +238,9 @@ PASS. `signoff/pending` holds one unmet item of the plan. The tuning span over `
 plan's 3:1, and four attempts to widen it are in doc/failures.rst.
 
 Outside CI, `make crossings` runs the shortest benches at the crossings of the ranges
-(doc/crossings.rst) and `make offset-corners` draws the 30 offset samples at ss_cold and ff_hot
-(doc/offset_corners.rst), both with integrator 1 extracted. Every row held at every crossing in
-the last run, and the offset sigma was 223 nA at ss_cold and 180 nA at ff_hot.
+(doc/crossings.rst) and `make offset-corners` draws the 30 offset samples at ss_cold, ss_hot,
+ff_cold and ff_hot (doc/offset_corners.rst), both with integrator 1 extracted. Every row held at
+every crossing in the last run, and the offset sigma was 223 nA at ss_cold and 180 nA at ff_hot.
 
 ## Datasheet
 
@@ -273,10 +273,13 @@ The IP has no logic, so it has no logic testbench and no OpenROAD flow.
 | `make layout-plot` | draws it and writes doc/layout.png |
 | `make test` | builds the gm/ID tables, runs pytest on the project's measurement and layout code, draws integrator 1, then runs `signoff run` on every configuration in signoff/ |
 | `make gmid` | builds the gm/ID tables of the four MOS devices at four corners into build/gmid/ |
-| `make crossings` | runs tune, loops, startup, cmrails and fullscale at the crossings of mk/crossings.toml and writes doc/crossings.rst |
-| `make offset-corners` | runs the 30 offset samples at ss_cold and ff_hot and writes doc/offset_corners.rst |
+| `make crossings` | runs tune, loops, startup, cmrails, fullscale and reach at the crossings of mk/crossings.toml and writes doc/crossings.rst |
+| `make offset-corners` | runs the 30 offset samples at ss_cold, ss_hot, ff_cold and ff_hot and writes doc/offset_corners.rst |
 | `make records` | runs the model over `vc` at three corners, its noise and its offset spread, and writes doc/records.rst |
 | `make datasheet` | runs both sign-offs and the curve benches, and rewrites the tables and plots of doc/datasheet.rst |
+
+Every command that simulates draws integrator 1 first when build/gds/integrator1.gds is missing or
+older than the layout scripts, so `make sim` works on a fresh clone.
 
 `.ci/run` installs what it uses and calls `make test`. The whole of it takes about two minutes on
 8 cores.
