@@ -245,8 +245,20 @@ plan's 3:1, and four attempts to widen it are in doc/failures.rst.
 
 Outside CI, `make crossings` runs the shortest benches at the crossings of the ranges
 (doc/crossings.rst) and `make offset-corners` draws the 30 offset samples at ss_cold, ss_hot,
-ff_cold and ff_hot (doc/offset_corners.rst), both with integrator 1 extracted. Every row held at
-every crossing in the last run, and the offset sigma was 223 nA at ss_cold and 180 nA at ff_hot.
+ff_cold and ff_hot (doc/offset_corners.rst), both with integrator 1 extracted. The last run of
+the crossings, on the redrawn integrator 1, missed 15 rows, and each miss stands in
+doc/crossings.rst with its figure.
+
+| row | crossings that missed it |
+|---|---|
+| full_scale_triode, at most 0.5 | ff_lowv_cold, sf_cold, fs_cold, tt_rc_low, tt_rc_low_cold (0.64 to 0.89) |
+| reach_slope, at least 0.5 MHz/V | ff_lowv_cold, ss_highv_cold, fs, fs_cold, fs_hot, tt_rc_low, tt_rc_low_cold (-0.016 to 0.44) |
+| tuning_span, at least 3 | ff_lowv_hot (2.84) |
+| power, at most 1.5 mW at tt | tt_rc_low (1.51 mW), tt_rc_low_cold (1.61 mW) |
+
+The lock gives the power at tt only, so its two misses lie outside the specification's corner.
+Every offset corner met its row, with a sigma of 30 samples of 281 nA at ss_cold, 215 nA at
+ss_hot, 302 nA at ff_cold and 219 nA at ff_hot, against 400 nA.
 
 ## Datasheet
 
