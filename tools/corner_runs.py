@@ -30,7 +30,7 @@ class Run:
 
 
 def load_rows(config):
-    """Spec rows of a configuration and its includes, keyed by figure."""
+    """Spec rows of a configuration and its includes, listed by figure, since rows may share one."""
     rows = {}
     pending = [ROOT / config]
     while pending:
@@ -42,19 +42,22 @@ def load_rows(config):
         include = settings.get("include", [])
         pending.extend(ROOT / name for name in ([include] if isinstance(include, str) else include))
         for row in settings.get("spec", []):
-            rows[row["figure"]] = row
+            rows.setdefault(row["figure"], []).append(row)
     return rows
 
 
-def limit_text(row):
-    if row is None:
+def limit_text(rows):
+    if not rows:
         return "no row"
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+    texts = []
+    for row in rows:
+        parts = []
+        if "min" in row:
+            parts.append(f"at least {row['min']:g}")
+        if "max" in row:
+            parts.append(f"at most {row['max']:g}")
+        texts.append(" and ".join(parts) + (f" {row['unit']}" if row.get("unit") else ""))
+    return "; ".join(texts)
 
 
 def parse_run(run, text, out):

@@ -50,11 +50,11 @@ def bench_section(bench, runs, rows):
         cells = []
         for name in names:
             value = run.figures.get(name)
-            row = rows.get(f"{bench}.{name}")
+            judged = rows.get(f"{bench}.{name}", [])
             if value is None:
                 cells.append("not printed")
                 failures.append(f"- {run.corner}: {name} was not printed")
-            elif row is not None and row["name"] in run.missed:
+            elif any(row["name"] in run.missed for row in judged):
                 cells.append(f"{value} (missed)")
             else:
                 cells.append(value)

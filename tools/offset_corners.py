@@ -38,7 +38,7 @@ def main():
 
     # read the row
     try:
-        row = load_rows(CONFIG)["offset.ios_na"]
+        rows = load_rows(CONFIG)["offset.ios_na"]
     except (RunError, OSError, KeyError) as error:
         print(f"offset: no offset row ({error})", file=sys.stderr)
         return 1
@@ -69,7 +69,7 @@ def main():
         f"CI draws the offset samples at tt only. These runs draw the same {SAMPLES} mismatch samples",
         f"at {', '.join(CORNERS[:-1])} and {CORNERS[-1]} with",
         f"``signoff sim {CONFIG} offset --corner NAME --samples {SAMPLES}``.",
-        f"The sigma is the statistic of the row {ROW} ({limit_text(row)}), and the spread is the",
+        f"The sigma is the statistic of the row {ROW} ({limit_text(rows)}), and the spread is the",
         "least and greatest sample that signoff printed. Integrator 1 is extracted from its layout,",
         "with each finger drawn on its own, and the other blocks are their schematics.",
         "",
