@@ -331,4 +331,5 @@ The first planted fault swapped the gates of the CMFB error pair. The common mod
 the rails and every bench stopped at the tuning search, so the sign-off tool counted no catch.
 The second, an undersized input-loop compensation capacitor, went with the regulated common-gate
 input. The planted fault is now a cross-coupled branch wired to its own half, which leaves the
-run valid and raises the tuned ripple to 2.39 dB at tt.
+run valid and raised the tuned ripple to 2.39 dB at tt. With the wider triode devices it reads
+2.54 dB to 2.89 dB at the five corners (``signoff run``, faults).

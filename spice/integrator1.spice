@@ -9,7 +9,8 @@ xhalf vdd vss vc xp xn cp hp hn halfcopy
 
 * capacitors, 16 units a side
 * Each unit is 19.63 um square. With the kit's 0.15 um edge growth the 16 units hold 12.52 pF,
-* and the drawn wiring adds the 0.33 pF that brings each node to the 12.85 pF of one 80 um plate.
+* and the drawn wiring adds about 0.31 pF, which brings each node within 0.2% of the 12.85 pF of one
+* 80 um plate.
 xcp1 xp vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
 xcp2 xp vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
 xcp3 xp vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63

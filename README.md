@@ -21,6 +21,56 @@ is one half, so the DC transimpedance into the 12 kOhm load is 6 kOhm.
  bias (beta multiplier with start-up) ──► nbias, pbias, vcm
 ```
 
+## Results
+
+Every figure below comes from `signoff run signoff/baycif.toml` at the five locked corners, with
+integrator 1 extracted from its layout (Magic's capacitance extraction) and the other blocks from
+their schematics (kit devices, junction areas and estimated wire loads). Each testbench tunes `vc`
+to 2.1 MHz first. The datasheet holds every row against its limit at each corner.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| tuned `vc` | 0.5 V to 1.4 V | 0.777 V | 0.800 V | 1.068 V | 0.698 V | 0.744 V |
+| ripple to 1.92 MHz | at most 1.5 dB | 1.14 dB | 1.13 dB | 1.11 dB | 1.27 dB | 1.17 dB |
+| attenuation at 10 MHz | at least 35 dB | 48.9 dB | 49.4 dB | 49.7 dB | 48.3 dB | 48.6 dB |
+| input offset, sigma of 30 samples | at most 400 nA | 245 nA | 281 nA | 215 nA | 302 nA | 219 nA |
+| input noise, 1 kHz to 2.1 MHz | at most 20 nA rms | 14.0 nA | | | | |
+| power | at most 1.5 mW | 1.27 mW | | | | |
+| THD at 20 uA peak, 1.8 MHz | at most -40 dB | -46.1 dB | -45.2 dB | -45.6 dB | -43.0 dB | -46.9 dB |
+| least loop margin at the tuned `vc` | at least 45 deg | 71 deg | 74 deg | 66 deg | 77 deg | 68 deg |
+| least loop margin at `vc` = 0.5 V and 1.4 V | at least 45 deg | 82, 59 | 86, 62 | 83, 63 | 81, 56 | 81, 57 |
+| cutoff at `vc` = 1.4 V | at least 2.31 MHz | 3.30 MHz | 3.37 MHz | 2.38 MHz | 4.59 MHz | 3.23 MHz |
+| cutoff at `vc` = 0.5 V | at most 1.89 MHz | 0.96 MHz | 0.80 MHz | 0.73 MHz | 1.27 MHz | 1.14 MHz |
+| least slope from `vc` = 0.575 V to 1.4 V | at least 0.5 MHz/V | 0.39 (missed) | 0.10 (missed) | 0.61 | 0.05 (missed) | 0.80 |
+| triode Vds over overdrive at full scale | at most 0.5 | 0.47 | 0.47 | 0.15 | 0.89 (missed) | 0.48 |
+| integrator 2's excess phase at 1.93 MHz | at most 0.5 deg | 0.31 deg | 0.28 deg | 0.16 deg | 0.71 deg (missed) | 0.35 deg |
+| drawn integrator 1 against its schematic, f_u | at most 5% | 2.57% | 2.44% | 2.43% | 2.72% | 2.75% |
+
+The offset at tt comes from the sign-off run, and at the other corners from `make offset-corners`
+(doc/offset_corners.rst). The noise and the power are the specification's at tt. The last figure
+comes from `signoff run signoff/integrator1.toml`. Every row of the specification is met at the
+five corners. Four of the project's rows are not, and `signoff/pending` lists them, so the last
+run of `signoff/baycif.toml` reads SIGNOFF OPEN:
+
+- the least slope of the cutoff over `vc`, because below about 0.62 V the triode devices are off
+  at tt, ss_cold and ff_cold, and the resistors beside them set a flat floor;
+- the triode devices' Vds against half their overdrive at full scale, and integrator 2's excess
+  phase, both at ff_cold only, where the filter tunes at 0.70 V, just above the triode devices'
+  threshold;
+- the plan's tuning span of 3:1 over `vc`, 2.84:1 at ff_hot.
+
+The cutoff at a fixed `vc` spreads 1.94:1 between ff_cold and ss_hot, and the triode devices that
+reach 2.31 MHz at ss_hot bring ff_cold's tuned `vc` down to their threshold.
+doc/failures.rst gives the analysis and the attempts. At a fixed `vc` the cutoff also moves with
+temperature (doc/records.rst), so a product holds it with an automatic tuner.
+
+Outside CI, `make crossings` runs the shortest benches at the crossings of the ranges
+(doc/crossings.rst), with integrator 1 extracted. The last run missed the same project rows at
+the cold crossings of the fast and skewed processes and with low passives at tt, and the tuning
+span at ff with 1.62 V and 85 C. With low passives at tt the power read 1.51 mW (27 C) and 1.61 mW
+(-20 C). The specification gives the power at tt alone, and `signoff/pending` lists these
+crossings too.
+
 ## Circuit
 
 Each integrator is the low-voltage current-mode integrator of the paper on a current-mode analog
@@ -31,7 +81,7 @@ realise each of the four terms of the specification.
 | term | devices |
 |---|---|
 | complementary input pairs in mutual feedback | In each half of `spice/integrator.spice` a PMOS source (`xm3p`) feeds the input branch `xm1p`, whose NMOS is diode-connected on the integrating node through `gp`. A second branch (`xm4p` over `xm2p`) has its NMOS gate on the other half's node, so its negative conductance cancels the input branch's conductance in differential mode and doubles it in common mode. |
-| an NMOS cascode held in triode | Under every NMOS, in the core, the replica pair and every copy, an LVT NMOS with its gate on `vc` (`xt1p`, `xt2p`, `xt6p`, and `xm3`, `xm4` of the copies) degenerates it and sets the branch transconductance. A res_high_po resistor beside each triode device carries the branch current when `vc` is low. |
+| an NMOS cascode held in triode | Under every NMOS, in the core, the replica pairs and every copy, an LVT NMOS with its gate on `vc` (`xt1p`, `xt2p`, `xt6p`, and `xm3`, `xm4` of the copies) degenerates it and sets the branch transconductance. A res_high_po resistor beside each triode device carries the branch current when `vc` is low. |
 | about two saturation voltages | Every branch from `vdd` to `vss` is a PMOS and an NMOS in saturation over the triode device. No tail sits under a copy. |
 | a fixed capacitor | MIM capacitors on the integrating nodes (the 2 x 16 units `xcp1` to `xcn16` of `spice/integrator1.spice`, and `xc2p` to `xc3n` in `spice/baycif.spice`), with no switched banks. |
 
@@ -41,13 +91,22 @@ which sums the currents of a replica pair on the same nodes (`xm6p`, `xm6n`). A 
 passes only the difference of its nodes, at power-up too, and the crossings of the ladder close
 no common-mode loop. A half copy has half-width devices.
 The cross-coupled branches are 2.5% wider than the input branches, so that they also cancel the
-output conductance on the node and integrator 2 keeps its DC gain.
+output conductance on the node and integrator 2 keeps its DC gain. Integrator 2 feeds four unit
+copies, so it has a second replica pair and diode on its copy source node (`spice/replica.spice`).
+With one, that node's pole sat near 1 MHz and integrator 2's common-mode loop lost its margin at
+`vc` = 1.4 V.
+
+The triode devices are W/L = 2.2 at L = 8 um in the unit copy (17.6/8 in four fingers), and
+half that width in the half copy and in each core half. At 85 C their conductance falls with
+mobility by more than the lower threshold makes up, and together with the MIM spread the cutoff
+at a fixed `vc` is 1.94 times lower at ss_hot than at ff_cold. The width sets `vc` = 1.4 V at
+2.38 MHz at ss_hot, so the tuned `vc` lies between 0.70 V (ff_cold) and 1.07 V (ss_hot).
 
 The impedance is scaled up by 1.5 from the first plan, so the integrating nodes swing about 0.14 V
 per side at full scale. A unit copy is designed for 89.25 uS against 15 pF of half-circuit
 capacitance on integrators 1 and 3 and 7.37 pF on integrator 2. The MIM capacitors are 12.5 pF per
-side on integrator 1, with 0.33 pF of drawn wiring (the mixer adds 2 pF), 14.1 pF on integrator 3
-and 6.1 pF on integrator 2, and the gate capacitance on each node makes up the rest. The tuning
+side on integrator 1, with 0.31 pF of drawn wiring (the mixer adds 2 pF), 14.1 pF on integrator 3
+and 5.9 pF on integrator 2, and the gate capacitance on each node makes up the rest. The tuning
 search sets the ratio of transconductance to capacitance, and at tt a unit copy then gives about
 94 uS. Every branch carries at least 1.5 times the peak current of the state it reads at 20 uA
 peak input, at every corner.
@@ -73,9 +132,10 @@ move by about 4% over the corners.
 | integrator core | spice/integrator.spice | vdd vss vc xp xn gp gn cmc pbias cp | 74 uA |
 | unit copy | spice/copy.spice | vdd vss vc xp xn cp outp outn | 44 uA |
 | half copy | spice/halfcopy.spice | vdd vss vc xp xn cp outp outn | 22 uA |
+| second replica of integrator 2 | spice/replica.spice | vdd vss vc xp xn cp | 22 uA |
 | CMFB | spice/cmfb.spice | vdd vss xp xn vcm cmc nbias pbias | 21 uA |
 | integrator 1, drawn: core, CMFB, own copy, half copy, capacitors | spice/integrator1.spice | vdd vss vc xp xn gp gn cmo cmi lp ln hp hn vcm nbias pbias | 161 uA |
-| top, with the 21 uA output divider | spice/baycif.spice | vdd vss inp inn outp outn vc | 683 uA |
+| top, with the 21 uA output divider | spice/baycif.spice | vdd vss inp inn outp outn vc | 706 uA |
 
 The top level `baycif` joins the loops of `baycif_loops`, which brings the core loops (the
 integrating nodes to `gkp/gkn`) and the CMFB wires (`mko` to `mki`) out to ports for the loop
@@ -132,37 +192,52 @@ common centroid and the GDS for one label on metal for each port.
 
 `signoff run signoff/integrator1.toml` checks DRC in KLayout's deck and in Magic, LVS in netgen,
 and runs the `ugf` bench on Magic's capacitance extraction at every corner. The `ugf` bench drives
-the extracted cell and its schematic side by side at `vc` = 1.09 V, each with its loss opened into
+the extracted cell and its schematic side by side at `vc` = 0.78 V, the tuned `vc` at tt, each with its loss opened into
 a next-stage input, and prints the difference of their unity-gain frequencies. Its last run read
 SIGNOFF PASS, with 2629 fF of wiring capacitance. The drawn cell is slower than its schematic at
 each of the five corners by the figures in the table, against a locked limit of 5%.
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| extracted_ugf | 2.58% | 2.51% | 2.48% | 2.69% | 2.73% |
+| extracted_ugf | 2.57% | 2.44% | 2.43% | 2.72% | 2.75% |
 
-The drawn wiring adds about 0.33 pF to each integrating node, and the MIM units are cut to
-19.63 um so that the extracted node holds the 12.85 pF of the plan. `signoff/baycif.toml` gives
+The drawn wiring adds 0.31 pF to each integrating node (312 fF on `xp` and 316 fF on `xn`), and
+the MIM units are cut to 19.63 um so that the extracted node holds 12.84 pF against the 12.85 pF
+of the plan. One 5 nm step of the unit size moves the node by about 6 fF. `signoff/baycif.toml` gives
 the cell its layout, so every filter testbench simulates integrator 1 as extracted.
 
 The table sets the extracted filter (`signoff run signoff/baycif.toml`, and `make offset-corners`
-for the offset at ss_cold and ff_hot, integrator 1 extracted) against its schematic
-(`signoff sim signoff/baycif.toml BENCHES --schematic` at the three corners). The schematic lacks
-integrator 1's drawn wiring, so it reads f_u2/f_u1 about 2% low and misses that row at ff_hot by
-0.2%.
+for the offset at the four corners other than tt, integrator 1 extracted) against its schematic
+(`signoff sim signoff/baycif.toml tune loops fullscale integrator noise offset --schematic` at the
+five corners). The schematic lacks integrator 1's drawn wiring, so it reads f_u2/f_u1 about 2% low
+and misses that row at ss_hot (1.971 against 1.975).
 
-| row | tt extracted | tt schematic | ss_cold extracted | ss_cold schematic | ff_hot extracted | ff_hot schematic |
+| row | view | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| tuned `vc` | 1.092 V | 1.076 V | 1.102 V | 1.089 V | 1.063 V | 1.042 V |
-| ripple | 1.10 dB | 1.12 dB | 1.09 dB | 1.10 dB | 1.11 dB | 1.13 dB |
-| attenuation at 10 MHz | 49.2 dB | 49.3 dB | 49.6 dB | 49.6 dB | 48.9 dB | 49.0 dB |
-| offset sigma, 30 samples | 198 nA | 236 nA | 223 nA | 270 nA | 180 nA | 211 nA |
-| input noise | 13.8 nA | 13.7 nA | | 13.2 nA | | 14.4 nA |
-| core loop margin, integrator 1 | 103 deg | 102 deg | 101 deg | 101 deg | 105 deg | 105 deg |
-| CMFB margin, integrator 1 | 101 deg | 102 deg | 106 deg | 107 deg | 98 deg | 98 deg |
-| headroom at 20 uA peak | 338 mV | 330 mV | 310 mV | 305 mV | 253 mV | 244 mV |
-| THD at 20 uA peak, 1.8 MHz | -49.2 dB | -49.2 dB | -48.7 dB | -48.7 dB | -49.6 dB | -49.5 dB |
-| f_u2/f_u1 (limits 1.975 to 2.097) | 2.019 | 1.979 | 2.026 | 1.987 | 2.013 | 1.972 |
+| tuned `vc` | extracted | 0.777 V | 0.800 V | 1.068 V | 0.698 V | 0.744 V |
+| | schematic | 0.772 V | 0.795 V | 1.049 V | 0.695 V | 0.736 V |
+| ripple | extracted | 1.14 dB | 1.13 dB | 1.11 dB | 1.27 dB | 1.17 dB |
+| | schematic | 1.13 dB | 1.11 dB | 1.12 dB | 1.23 dB | 1.15 dB |
+| attenuation at 10 MHz | extracted | 48.9 dB | 49.4 dB | 49.7 dB | 48.3 dB | 48.6 dB |
+| | schematic | 49.0 dB | 49.4 dB | 49.7 dB | 48.5 dB | 48.7 dB |
+| offset sigma, 30 samples | extracted | 245 nA | 281 nA | 215 nA | 302 nA | 219 nA |
+| | schematic | 194 nA | 225 nA | 177 nA | 236 nA | 170 nA |
+| input noise | extracted | 14.0 nA | | | | |
+| | schematic | 13.9 nA | 13.4 nA | 15.1 nA | 13.5 nA | 14.5 nA |
+| core loop margin, integrator 1 | extracted | 101 deg | 100 deg | 104 deg | 100 deg | 103 deg |
+| | schematic | 101 deg | 100 deg | 104 deg | 99 deg | 103 deg |
+| CMFB margin, integrator 1 | extracted | 101 deg | 106 deg | 106 deg | 95 deg | 98 deg |
+| | schematic | 102 deg | 106 deg | 106 deg | 96 deg | 98 deg |
+| headroom at 20 uA peak | extracted | 342 mV | 321 mV | 310 mV | 363 mV | 258 mV |
+| | schematic | 334 mV | 316 mV | 304 mV | 352 mV | 249 mV |
+| THD at 20 uA peak, 1.8 MHz | extracted | -46.1 dB | -45.2 dB | -45.6 dB | -43.0 dB | -46.9 dB |
+| | schematic | -45.8 dB | -45.0 dB | -45.6 dB | -43.1 dB | -46.7 dB |
+| f_u2/f_u1 (limits 1.975 to 2.097) | extracted | 2.042 | 2.052 | 2.010 | 2.072 | 2.032 |
+| | schematic | 2.002 | 2.013 | 1.971 | 2.030 | 1.991 |
+
+The extracted filter's offset sigma is 25% to 28% above the schematic's at every corner. Before
+the triode devices were widened it was 16% to 17% below it (198 nA against 236 nA at tt). The
+cause of the change has not been traced.
 
 To rebuild the layout and check it, run `make layout` (or `make layout-plot`, which also redraws
 doc/layout.png) and then `signoff run signoff/integrator1.toml`. `signoff extract
@@ -199,66 +274,26 @@ at the same `vc`, integrator 1 extracted as in every filter bench:
 The figures of `signoff run signoff/baycif.toml` (model, against the transistor filter in the same
 run):
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| -3 dB frequency, model against transistors | at most 5% | 0.18% | 0.16% | 0.21% |
-| ripple of the model | at most 1.5 dB | 1.08 dB | 1.07 dB | 1.09 dB |
-| ripple, model against transistors | at most 0.1 dB | 0.017 dB | 0.016 dB | 0.020 dB |
-| input noise, model against transistors | at most 5% | 0.15% | 0.13% | 0.18% |
-| input offset of the model, sigma of 30 samples | at most 400 nA | 216 nA | | |
-| input offset, model against transistors in each sample | at most 20 nA | 10.6 nA at worst | | |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| -3 dB frequency, model against transistors | at most 5% | 0.16% | 0.14% | 0.15% | 0.16% | 0.17% |
+| ripple of the model | at most 1.5 dB | 1.09 dB | 1.08 dB | 1.09 dB | 1.21 dB | 1.11 dB |
+| ripple, model against transistors | at most 0.1 dB | 0.054 dB | 0.049 dB | 0.014 dB | 0.055 dB | 0.060 dB |
+| input noise, model against transistors | at most 5% | 0.16% | 0.14% | 0.12% | 0.23% | 0.18% |
+| input offset of the model, sigma of 30 samples | at most 400 nA | 242 nA | | | | |
+| input offset, model against transistors in each sample | at most 20 nA | 5.3 nA at worst | | | | |
 
 The first row is the specification's. The others are the project's, each with its bound. 0.1 dB of
 ripple is less than a 1% residual loss of integrator 2 moves (0.13 dB), 5% of noise matches the
 bound of the -3 dB frequency, and 20 nA is 5% of the offset limit. The planted fault
 `tests/faults/half_copy_at_unit_width.patch` sizes the half copy cell as a unit copy. Integrator 3's
-copy into integrator 2 then reads a gain error of +33%, and the model's ripple rises to 1.67 dB at
-tt, so the row `model_ripple` fails.
+copy into integrator 2 then carries a unit copy's current, and the model's ripple rises to
+1.65 dB to 1.70 dB at the five corners, so the row `model_ripple` fails (`signoff run`, faults).
 
 `make records` runs what is too long for CI through the model (doc/records.rst): the response over
-`vc` from 0.5 V to 1.4 V at the three corners, the noise density and each node's share of it, and
-the offset spread of 1,000 draws of the block offsets.
-
-## Results
-
-The full table of every row against its limit at each corner is in the datasheet. Every figure
-below comes from `signoff run signoff/baycif.toml` with integrator 1 extracted from its layout
-(Magic's capacitance extraction) and the other blocks from their schematics (kit devices, junction
-areas and estimated wire loads). Each testbench tunes `vc` to 2.1 MHz first.
-
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| tuned `vc` | 0.5 V to 1.4 V | 1.092 V | 1.102 V | 1.063 V |
-| ripple to 1.92 MHz | at most 1.5 dB | 1.10 dB | 1.09 dB | 1.11 dB |
-| attenuation at 10 MHz | at least 35 dB | 49.2 dB | 49.6 dB | 48.9 dB |
-| input offset, sigma of 30 samples | at most 400 nA | 198 nA | | |
-| input noise, 1 kHz to 2.1 MHz | at most 20 nA rms | 13.8 nA | | |
-| power | at most 1.5 mW | 1.23 mW | | |
-| THD at 20 uA peak, 1.8 MHz | at most -40 dB | -49.2 dB | -48.7 dB | -49.6 dB |
-| least loop margin at vc = 0.5 V and 1.4 V | at least 45 deg | 83, 61 | 87, 64 | 77, 59 |
-| drawn integrator 1 against its schematic, f_u | at most 5% | 2.56% | 2.48% | 2.72% |
-
-Every row of both configurations is met, and the last run of `signoff/baycif.toml` read SIGNOFF
-PASS. `signoff/pending` holds one unmet item of the plan. The tuning span over `vc` from 0.5 V to
-1.4 V is 2.61:1 at tt, 3.17:1 at ss_cold and 2.19:1 at ff_hot (doc/records.rst), against the
-plan's 3:1, and four attempts to widen it are in doc/failures.rst.
-
-Outside CI, `make crossings` runs the shortest benches at the crossings of the ranges
-(doc/crossings.rst) and `make offset-corners` draws the 30 offset samples at ss_cold, ss_hot,
-ff_cold and ff_hot (doc/offset_corners.rst), both with integrator 1 extracted. The last run of
-the crossings, on the redrawn integrator 1, missed 15 rows, and each miss stands in
-doc/crossings.rst with its figure.
-
-| row | crossings that missed it |
-|---|---|
-| full_scale_triode, at most 0.5 | ff_lowv_cold, sf_cold, fs_cold, tt_rc_low, tt_rc_low_cold (0.64 to 0.89) |
-| reach_slope, at least 0.5 MHz/V | ff_lowv_cold, ss_highv_cold, fs, fs_cold, fs_hot, tt_rc_low, tt_rc_low_cold (-0.016 to 0.44) |
-| tuning_span, at least 3 | ff_lowv_hot (2.84) |
-| power, at most 1.5 mW at tt | tt_rc_low (1.51 mW), tt_rc_low_cold (1.61 mW) |
-
-The lock gives the power at tt only, so its two misses lie outside the specification's corner.
-Every offset corner met its row, with a sigma of 30 samples of 281 nA at ss_cold, 215 nA at
-ss_hot, 302 nA at ff_cold and 219 nA at ff_hot, against 400 nA.
+`vc` from 0.5 V to 1.4 V at the five corners, the cutoff at tt over -20 C to 85 C at the `vc` tuned
+at 27 C, the noise density and each node's share of it, and the offset spread of 1,000 draws of
+the block offsets.
 
 ## Datasheet
 
@@ -293,7 +328,7 @@ The IP has no logic, so it has no logic testbench and no OpenROAD flow.
 | `make gmid` | builds the gm/ID tables of the four MOS devices at four corners into build/gmid/ |
 | `make crossings` | runs tune, loops, startup, cmrails, fullscale and reach at the crossings of mk/crossings.toml and writes doc/crossings.rst |
 | `make offset-corners` | runs the 30 offset samples at ss_cold, ss_hot, ff_cold and ff_hot and writes doc/offset_corners.rst |
-| `make records` | runs the model over `vc` at three corners, its noise and its offset spread, and writes doc/records.rst |
+| `make records` | runs the model over `vc` at the five corners and over temperature at tt, its noise and its offset spread, and writes doc/records.rst |
 | `make datasheet` | runs both sign-offs and the curve benches, and rewrites the tables and plots of doc/datasheet.rst |
 
 Every command that simulates draws integrator 1 first when build/gds/integrator1.gds is missing or
