@@ -15,18 +15,31 @@ xfilter vdd 0 inp inn outp outn vc baycif
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) vsupply#branch
+
+* A corner that cannot reach 2.1 MHz still gives its curve, from the end that the search reached.
+set tune_report_end
 .include $ROOT/benches/tune.ctl
 
 * operating point at the tuned vc
 op
 let vc_v = tuned_vc
+let f3db_mhz = f3db / 1e6
 let in_cm_v = (v(inp) + v(inn)) / 2
 let out_cm_v = (v(outp) + v(outn)) / 2
 let supply_ua = -i(vsupply) * 1e6
-echo "vc_v = $&vc_v"
+* tune.ctl prints vc_v itself when the search ends out of reach, so print it here only when tuned
+if tune_end = 0
+  echo "vc_v = $&vc_v"
+end
+echo "f3db_mhz = $&f3db_mhz"
 echo "in_cm_v = $&in_cm_v"
 echo "out_cm_v = $&out_cm_v"
 echo "supply_ua = $&supply_ua"
+
+* DC transimpedance at the tuned vc, from 1 kHz
+ac lin 1 1k 1k
+let dc_transimpedance_kohm = real(v(outp) - v(outn)) / 1e3
+echo "dc_transimpedance_kohm = $&dc_transimpedance_kohm"
 
 * cutoff from 0.5 V to 1.4 V in 50 mV steps
 setplot const

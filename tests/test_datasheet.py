@@ -10,7 +10,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
+import datasheet  # noqa: E402
 import datasheet_table  # noqa: E402
+from corner_runs import Run  # noqa: E402
+from datasheet import DatasheetError  # noqa: E402
 from datasheet_table import TableError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -194,3 +197,74 @@ def test_section_is_replaced_between_its_markers():
 def test_section_without_one_pair_of_markers_fails(document):
     with pytest.raises(TableError, match="one expected"):
         datasheet_table.replace_section(document, "table", "new body", "the test")
+
+
+# corners and the operating point of the curve runs
+
+LOCKED_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+TUNED_ROW = {"name": "tuned_f3db", "min": 2.09, "max": 2.11}
+SUPPLY = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_cold": 1.98, "ff_hot": 1.98}
+TRANSIMPEDANCE = {"tt": "6.1455", "ss_cold": "6.6462", "ss_hot": "7.0044", "ff_cold": "5.284", "ff_hot": "5.5774"}
+
+
+def curve_runs(**changes):
+    """Tuning curve runs at every corner, with figures of a known case, changed per corner."""
+    runs = {}
+    for corner in LOCKED_CORNERS:
+        figures = {"vc_v": "0.8", "f3db_mhz": "2.1", "supply_ua": "700", "in_cm_v": "0.85", "out_cm_v": "0.9",
+                   "dc_transimpedance_kohm": TRANSIMPEDANCE[corner]}
+        figures.update(changes.get(corner, {}))
+        runs[("tuning_curve", corner)] = Run("tuning_curve", corner, figures={key: value for key, value in
+                                                                            figures.items() if value is not None})
+    return runs
+
+
+def test_datasheet_covers_every_locked_corner():
+    print("datasheet test: corners of the datasheet against the lock")
+    assert datasheet.CORNERS == LOCKED_CORNERS
+    datasheet.check_corners()
+    assert set(datasheet.COLOURS) == set(LOCKED_CORNERS)
+    assert set(datasheet.LINES) == set(LOCKED_CORNERS)
+    text = datasheet_table.corners_section("signoff/baycif.toml", "the test")
+    assert "| ss_hot     | ss       | 1.62 V   | 85 C" in text
+    assert "| ff_cold    | ff       | 1.98 V   | -20 C" in text
+
+
+@pytest.mark.parametrize("corners", [["tt", "ss_cold", "ff_hot"], list(reversed(LOCKED_CORNERS))])
+def test_datasheet_short_of_a_locked_corner_fails(monkeypatch, corners):
+    monkeypatch.setattr(datasheet, "CORNERS", corners)
+    with pytest.raises(DatasheetError, match="has the corners tt, ss_cold, ss_hot, ff_cold, ff_hot"):
+        datasheet.check_corners()
+
+
+def test_transimpedance_is_given_at_every_corner():
+    print("datasheet test: DC transimpedance row of the operating point")
+    found = rows(datasheet.operating_section(curve_runs(), SUPPLY, TUNED_ROW))
+    assert found["DC transimpedance at 1 kHz"] == ["6.146 kOhm", "6.646 kOhm", "7.004 kOhm", "5.284 kOhm",
+                                                   "5.577 kOhm"]
+    assert found["tuned vc"] == ["0.8000 V"] * 5
+    assert found["power"][0] == "1.260 mW"
+
+
+@pytest.mark.parametrize("cutoff", ["2.05", "2.15"])
+def test_corner_out_of_reach_is_written_plainly(cutoff):
+    text = datasheet.operating_section(curve_runs(ss_hot={"vc_v": "1.8", "f3db_mhz": cutoff}), SUPPLY, TUNED_ROW)
+    found = rows(text)
+    assert found["tuned vc"][2] == f"1.800 V, not tuned ({cutoff}0 MHz)"
+    assert found["tuned vc"][0] == "0.8000 V"
+    assert "did not reach 2.1 MHz at ss_hot" in flat(text)
+
+
+def test_tuned_row_holds_both_ends():
+    assert datasheet.is_tuned(2.1, TUNED_ROW)
+    assert datasheet.is_tuned(2.09, TUNED_ROW)
+    assert not datasheet.is_tuned(2.089, TUNED_ROW)
+    assert not datasheet.is_tuned(2.111, TUNED_ROW)
+    assert datasheet.tuned_row()["min"] == 2.09
+
+
+@pytest.mark.parametrize("value", [None, "six", ""])
+def test_missing_or_garbled_transimpedance_fails(value):
+    print(f"datasheet test: transimpedance {value!r} at ff_cold")
+    with pytest.raises(DatasheetError, match="ff_cold printed no number for dc_transimpedance_kohm"):
+        datasheet.operating_section(curve_runs(ff_cold={"dc_transimpedance_kohm": value}), SUPPLY, TUNED_ROW)

@@ -1,6 +1,7 @@
 """Baycif datasheet curves and tables"""
 
 import argparse
+import math
 import subprocess
 import sys
 import time
@@ -18,12 +19,13 @@ import measure  # noqa: E402
 FILTER = "signoff/baycif.toml"
 DRAWN = "signoff/integrator1.toml"
 CURVES = "mk/datasheet.toml"
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 OUT_ROOT = "build/datasheet"
 DOC = "doc/datasheet.rst"
 GENERATOR = "tools/datasheet.py (make datasheet)"
-COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
-LINES = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ss_hot": "tab:olive", "ff_cold": "tab:purple",
+           "ff_hot": "tab:red"}
+LINES = {"tt": "-", "ss_cold": "--", "ss_hot": "-.", "ff_cold": (0, (5, 1, 1, 1, 1, 1)), "ff_hot": ":"}
 NOISE_SPOTS = (10e3, 100e3, 1e6, 2e6)
 
 
@@ -81,6 +83,26 @@ def printed(runs, bench, corner, name):
         return float(text)
     except (TypeError, ValueError):
         raise DatasheetError(f"{bench} at {corner} printed no number for {name} ({text!r})") from None
+
+
+def tuned_row():
+    """Limits of the tuned -3 dB frequency, from the filter's locked row."""
+    rows = {row["name"]: row for row in load_config(FILTER).rows}
+    if "tuned_f3db" not in rows:
+        raise DatasheetError(f"{FILTER} has no row tuned_f3db")
+    return rows["tuned_f3db"]
+
+
+def is_tuned(cutoff_mhz, row):
+    """Whether a search ended inside the tuned_f3db row, so that its vc is a tuned one."""
+    return row.get("min", -math.inf) <= cutoff_mhz <= row.get("max", math.inf)
+
+
+def check_corners():
+    """The curves must cover every corner of the filter's configuration."""
+    corners = load_config(FILTER).corners
+    if corners != CORNERS:
+        raise DatasheetError(f"{FILTER} has the corners {', '.join(corners)}, the datasheet {', '.join(CORNERS)}")
 
 
 # curve data
@@ -162,12 +184,15 @@ def save(plt, chart, axis, path):
 
 
 def plot_response(runs, path):
+    row = tuned_row()
     plt, chart, axis = axes()
     for corner in CORNERS:
         freq, gain = response(corner)
         control = printed(runs, "tune", corner, "vc_v")
-        axis.semilogx(freq, gain - gain[0], color=COLOURS[corner], linestyle=LINES[corner],
-                      label=f"{corner}, vc = {control:.3f} V")
+        label = f"{corner}, vc = {control:.3f} V"
+        if not is_tuned(printed(runs, "tune", corner, "f3db_mhz"), row):
+            label += ", 2.1 MHz not reached"
+        axis.semilogx(freq, gain - gain[0], color=COLOURS[corner], linestyle=LINES[corner], label=label)
     for marker in (1.92e6, 10e6):
         axis.axvline(marker, color="grey", linestyle=":", linewidth=1)
     axis.axvline(2.1e6, color="grey", linestyle="--", linewidth=1)
@@ -176,15 +201,19 @@ def plot_response(runs, path):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain relative to DC (dB)")
     axis.set_title("Tuned response (transistors, integrator 1 extracted)")
-    axis.legend(loc="lower left")
+    axis.legend(loc="lower left", fontsize="small")
     save(plt, chart, axis, path)
 
 
 def plot_tuning(runs, path):
+    row = tuned_row()
     plt, chart, axis = axes()
     for corner in CORNERS:
         control, cutoff = tuning_curve(corner)
-        axis.plot(control, cutoff / 1e6, color=COLOURS[corner], marker=".", label=corner)
+        label = corner
+        if not is_tuned(printed(runs, "tune", corner, "f3db_mhz"), row):
+            label += ", 2.1 MHz not reached"
+        axis.plot(control, cutoff / 1e6, color=COLOURS[corner], marker=".", label=label)
         axis.plot(printed(runs, "tune", corner, "vc_v"), printed(runs, "tune", corner, "f3db_mhz"),
                   color=COLOURS[corner], marker="o", fillstyle="none", markersize=8)
     axis.axhline(2.1, color="grey", linestyle="--", linewidth=1)
@@ -192,7 +221,7 @@ def plot_tuning(runs, path):
     axis.set_xlabel("vc (V)")
     axis.set_ylabel("-3 dB frequency (MHz)")
     axis.set_title("Tuning curve, tuned points circled (transistors)")
-    axis.legend(loc="upper left")
+    axis.legend(loc="upper left", fontsize="small")
     save(plt, chart, axis, path)
 
 
@@ -244,8 +273,16 @@ def tuning_section(runs):
                      [30] + [12] * len(CORNERS))
 
 
-def operating_section(runs, supply):
-    lines = [["tuned vc"] + [number(printed(runs, "tuning_curve", corner, "vc_v")) + " V" for corner in CORNERS],
+def operating_section(runs, supply, row):
+    vc_cells, untuned = [], []
+    for corner in CORNERS:
+        cell = number(printed(runs, "tuning_curve", corner, "vc_v")) + " V"
+        cutoff = printed(runs, "tuning_curve", corner, "f3db_mhz")
+        if not is_tuned(cutoff, row):
+            cell += f", not tuned ({number(cutoff)} MHz)"
+            untuned.append(corner)
+        vc_cells.append(cell)
+    lines = [["tuned vc"] + vc_cells,
              ["supply"] + [f"{supply[corner]:g} V" for corner in CORNERS],
              ["supply current"] + [number(printed(runs, "tuning_curve", corner, "supply_ua")) + " uA"
                                    for corner in CORNERS],
@@ -254,9 +291,16 @@ def operating_section(runs, supply):
              ["input common mode"] + [number(printed(runs, "tuning_curve", corner, "in_cm_v")) + " V"
                                       for corner in CORNERS],
              ["output common mode"] + [number(printed(runs, "tuning_curve", corner, "out_cm_v")) + " V"
-                                       for corner in CORNERS]]
-    return generated(f"the operating point at the tuned vc in ``{run_name(CURVES, 'tuning_curve', 'CORNER')}``",
+                                       for corner in CORNERS],
+             ["DC transimpedance at 1 kHz"] + [number(printed(runs, "tuning_curve", corner,
+                                                                "dc_transimpedance_kohm")) + " kOhm"
+                                               for corner in CORNERS]]
+    text = generated(f"the operating point at the tuned vc in ``{run_name(CURVES, 'tuning_curve', 'CORNER')}``",
                      ["figure"] + CORNERS, lines, [30] + [12] * len(CORNERS))
+    if untuned:
+        text += "\n\n" + paragraph(f"The search did not reach 2.1 MHz at {', '.join(untuned)}, so the figures "
+                                    "there are taken at the end of the search, not at a tuned vc.")
+    return text
 
 
 def noise_section(runs):
@@ -300,6 +344,8 @@ def main():
     (ROOT / OUT_ROOT).mkdir(parents=True, exist_ok=True)
 
     try:
+        check_corners()
+
         # run the whole sign-off of both configurations
         failed = []
         if not args.reuse_reports:
@@ -318,7 +364,7 @@ def main():
                                      "integrator1"),
         }
         runs = simulations(args.signoff, args.parallel)
-        sections["operating point"] = operating_section(runs, supplies())
+        sections["operating point"] = operating_section(runs, supplies(), tuned_row())
         sections["tuning"] = tuning_section(runs)
         sections["noise"] = noise_section(runs)
         sections["distortion"] = distortion_section()
