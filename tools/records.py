@@ -5,16 +5,22 @@ import json
 import math
 import subprocess
 import sys
+import textwrap
 import time
 
 import numpy as np
 
-from corner_runs import ROOT, rst_table
+from corner_runs import ROOT, rst_table, simulate
+from datasheet_table import TableError, load_config
 
 sys.path.insert(0, str(ROOT))
 from model import ladder  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+RECORDS = "mk/records.toml"
+FILTER = "signoff/baycif.toml"
+DRIFT_CORNERS = ["tt_cold", "tt", "tt_hot"]
+DRIFT_REFERENCE = "tt"
 VC = [round(0.5 + 0.1 * step, 1) for step in range(10)]
 SAMPLES = 30
 DRAWS = 1000
@@ -60,7 +66,7 @@ def sweep(signoff, cores):
     values = ",".join(f"{vc:.1f}" for vc in VC)
     for corner in CORNERS:
         out = f"{OUT}/sweep.{corner}"
-        run_signoff(signoff, ["mk/records.toml", "model_vc", "--corner", corner, "--at", f"model_vc={values}",
+        run_signoff(signoff, [RECORDS, "model_vc", "--corner", corner, "--at", f"model_vc={values}",
                               "-j", str(cores), "--out", out], f"sweep.{corner}.log")
         found = {}
         for vc in VC:
@@ -84,11 +90,105 @@ def sweep(signoff, cores):
     return lines, failures, misses, spans
 
 
+# cutoff over temperature at the vc tuned at tt
+
+def tuned_vc(run):
+    """The vc that a tune run found, or an error when it found none."""
+    if run.failure:
+        raise RecordError(f"tune at {run.corner}: {run.failure}")
+    if "tuned_f3db" in run.missed:
+        raise RecordError(f"tune at {run.corner} missed 2.1 MHz, so its vc is no tuned value")
+    text = run.figures.get("vc_v")
+    try:
+        vc = float(text)
+    except (TypeError, ValueError):
+        raise RecordError(f"tune at {run.corner} printed no number for vc_v ({text!r})") from None
+    if not 0 < vc < 1.98:
+        raise RecordError(f"tune at {run.corner} printed vc_v = {vc}, outside the supply")
+    return vc
+
+
+def drift_temperatures(config=RECORDS, root=ROOT):
+    """Temperature of each drift corner, which must differ from the reference in temperature alone."""
+    try:
+        settings = {corner["name"]: corner for corner in load_config(config, root).settings}
+    except TableError as error:
+        raise RecordError(str(error)) from None
+    missing = [name for name in DRIFT_CORNERS if name not in settings]
+    if missing:
+        raise RecordError(f"{config} has no corner {', '.join(missing)}")
+    reference = settings[DRIFT_REFERENCE]
+    temperatures = {}
+    for name in DRIFT_CORNERS:
+        corner = settings[name]
+        for key in ("process", "vdd", "res", "cap"):
+            if corner.get(key) != reference.get(key):
+                raise RecordError(f"{config}: corner {name} differs from {DRIFT_REFERENCE} in {key}")
+        temperatures[name] = corner["temp"]
+    return temperatures
+
+
+def cutoffs(record):
+    """-3 dB frequency of the transistors and of the model in one record."""
+    try:
+        values = (float(record["transistors"]["f3db_hz"]), float(record["model"]["f3db_hz"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise RecordError(f"record has no -3 dB frequency ({error})") from None
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise RecordError(f"record has a -3 dB frequency that is not a positive number {values}")
+    return values
+
+
+def drift_rows(records, temperatures, reference=DRIFT_REFERENCE):
+    """Cutoff at each temperature and its change against the reference, coolest first."""
+    if reference not in records:
+        raise RecordError(f"no record at {reference}, so no change can be given")
+    base = cutoffs(records[reference])
+    rows = []
+    for corner in sorted(temperatures, key=temperatures.get):
+        label = [f"{temperatures[corner]:g}", corner]
+        if corner not in records:
+            rows.append(label + ["failed", "", "", ""])
+            continue
+        values = cutoffs(records[corner])
+        cells = []
+        for value, start in zip(values, base):
+            cells += [f"{value / 1e6:.4f}", f"{100 * (value / start - 1):+.1f}"]
+        rows.append(label + cells)
+    return rows
+
+
+def drift(signoff, cores):
+    """Tune at tt, then hold that vc at each drift corner."""
+    temperatures = drift_temperatures()
+    run = simulate(FILTER, "tune", DRIFT_REFERENCE, OUT, signoff=signoff, cores=cores)
+    vc = tuned_vc(run)
+    text = f"{vc:.4f}"
+    out = f"{OUT}/drift"
+    run_signoff(signoff, [RECORDS, "model_vc", "--corner", ",".join(DRIFT_CORNERS), "--at", f"model_vc={text}",
+                          "-j", str(cores), "--out", out], "drift.log")
+    records, failures = {}, []
+    for corner in DRIFT_CORNERS:
+        folder = ROOT / out / "spec" / "model_vc" / f"{corner}_model_vc_{text}"
+        try:
+            records[corner] = load_record(folder)
+            cutoffs(records[corner])
+        except RecordError as problem:
+            records.pop(corner, None)
+            failures.append(f"- {corner}, vc {text} V: {problem}")
+    try:
+        rows = drift_rows(records, temperatures)
+    except RecordError as problem:
+        rows = []
+        failures.append(f"- cutoff over temperature: {problem}")
+    return text, rows, failures
+
+
 # noise and offset from the tuned runs with their samples
 
 def samples(signoff, cores, corner):
     out = f"{OUT}/samples.{corner}"
-    run_signoff(signoff, ["signoff/baycif.toml", "model", "--corner", corner, "--samples", str(SAMPLES),
+    run_signoff(signoff, [FILTER, "model", "--corner", corner, "--samples", str(SAMPLES),
                           "-j", str(cores), "--out", out], f"samples.{corner}.log")
     folder = ROOT / out / "spec" / "model"
     nominal = load_record(folder / corner)
@@ -158,11 +258,17 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="doc/records.rst")
     parser.add_argument("--signoff", default="signoff")
-    parser.add_argument("--cores", type=int, default=4)
+    parser.add_argument("--cores", type=int, default=2)
     args = parser.parse_args()
     start = time.monotonic()
 
+    try:
+        fixed, drift_table, drift_failures = drift(args.signoff, args.cores)
+    except RecordError as problem:
+        fixed, drift_table, drift_failures = None, [], [f"- cutoff over temperature: {problem}"]
+
     tuning, failures, misses, spans = sweep(args.signoff, args.cores)
+    failures = drift_failures + failures
 
     offsets, noise = [], None
     for corner in CORNERS:
@@ -211,6 +317,35 @@ def main():
         + (f"which {' and '.join(short)} {'misses' if len(short) == 1 else 'miss'}."
            if short else "which every corner meets."),
         "",
+        "Temperature",
+        "-----------",
+        "",
+    ]
+    if drift_table:
+        temperatures = {row[1]: row[0] for row in drift_table}
+        changes = [float(row[3]) for row in drift_table if row[2] != "failed"]
+        warmest, coolest, reference = drift_table[-1][0], drift_table[0][0], temperatures[DRIFT_REFERENCE]
+        others = " and ".join(name for name in DRIFT_CORNERS if name != DRIFT_REFERENCE)
+        text += [
+            textwrap.fill(
+                f"``signoff sim {FILTER} tune --corner {DRIFT_REFERENCE}`` tunes the filter to 2.1 MHz at "
+                f"{DRIFT_REFERENCE} and {reference} C, at vc = {fixed} V. ``signoff sim {RECORDS} model_vc --corner "
+                f"{','.join(DRIFT_CORNERS)} --at model_vc={fixed}`` then holds that vc from {coolest} C to "
+                f"{warmest} C at tt and 1.8 V (the corners {others} of {RECORDS}). The cutoff moves with the "
+                "mobility of the triode devices, so the table shows what a tuner must correct when the part warms "
+                f"or cools after it was tuned. The changes are against the cutoff at {reference} C.",
+                100, break_on_hyphens=False, break_long_words=False),
+            "",
+            rst_table(["temperature (C)", "corner", "transistors (MHz)", "change (%)", "model (MHz)", "change (%)"],
+                      drift_table),
+            "",
+            f"Over the range the transistor filter's cutoff moves from {min(changes):+.1f}% to {max(changes):+.1f}%"
+            f" of its value at {reference} C.",
+            "",
+        ]
+    else:
+        text += ["The record over temperature is missing because its runs failed (see Failures).", ""]
+    text += [
         "Noise",
         "-----",
         "",
