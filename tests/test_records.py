@@ -17,12 +17,13 @@ TEMPERATURES = {"tt_cold": -20, "tt": 27, "tt_hot": 85}
 
 # helpers
 
-def record(transistors, model):
-    return {"transistors": {"f3db_hz": transistors}, "model": {"f3db_hz": model}}
+def record(transistors, model, ripple=1.1):
+    return {"transistors": {"f3db_hz": transistors, "ripple_db": ripple}, "model": {"f3db_hz": model}}
 
 
 def known_records():
-    return {"tt": record(2.1e6, 2.1e6), "tt_cold": record(2.46e6, 2.45e6), "tt_hot": record(1.8e6, 1.79e6)}
+    return {"tt": record(2.1e6, 2.1e6), "tt_cold": record(2.46e6, 2.45e6, 0.9),
+            "tt_hot": record(1.8e6, 1.79e6, 4.03)}
 
 
 def config_with(tmp_path, corners):
@@ -40,9 +41,9 @@ def config_with(tmp_path, corners):
 def test_drift_of_a_known_case():
     print("records test: drift of a known case")
     rows = records.drift_rows(known_records(), TEMPERATURES)
-    assert rows == [["-20", "tt_cold", "2.4600", "+17.1", "2.4500", "+16.7"],
-                    ["27", "tt", "2.1000", "+0.0", "2.1000", "+0.0"],
-                    ["85", "tt_hot", "1.8000", "-14.3", "1.7900", "-14.8"]]
+    assert rows == [["-20", "tt_cold", "2.4600", "+17.1", "2.4500", "+16.7", "0.90"],
+                    ["27", "tt", "2.1000", "+0.0", "2.1000", "+0.0", "1.10"],
+                    ["85", "tt_hot", "1.8000", "-14.3", "1.7900", "-14.8", "4.03"]]
 
 
 def test_drift_rows_go_coolest_first_in_either_order():
@@ -56,7 +57,7 @@ def test_failed_corner_is_written_as_failed():
     found = known_records()
     del found["tt_hot"]
     rows = records.drift_rows(found, TEMPERATURES)
-    assert rows[-1] == ["85", "tt_hot", "failed", "", "", ""]
+    assert rows[-1] == ["85", "tt_hot", "failed", "", "", "", ""]
 
 
 def test_drift_without_its_reference_fails():
@@ -78,6 +79,16 @@ def test_garbled_record_fails(broken):
     found = known_records()
     found["tt_cold"] = broken
     with pytest.raises(RecordError, match="-3 dB frequency"):
+        records.drift_rows(found, TEMPERATURES)
+
+
+@pytest.mark.parametrize("value", [None, "flat", float("inf"), -0.5])
+def test_garbled_ripple_fails(value):
+    found = known_records()
+    found["tt_hot"]["transistors"]["ripple_db"] = value
+    if value is None:
+        del found["tt_hot"]["transistors"]["ripple_db"]
+    with pytest.raises(RecordError, match="ripple"):
         records.drift_rows(found, TEMPERATURES)
 
 

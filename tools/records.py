@@ -21,6 +21,7 @@ RECORDS = "mk/records.toml"
 FILTER = "signoff/baycif.toml"
 DRIFT_CORNERS = ["tt_cold", "tt", "tt_hot"]
 DRIFT_REFERENCE = "tt"
+RIPPLE_EDGE_MHZ = 1.92
 VC = [round(0.5 + 0.1 * step, 1) for step in range(10)]
 SAMPLES = 30
 DRAWS = 1000
@@ -139,6 +140,17 @@ def cutoffs(record):
     return values
 
 
+def ripple(record):
+    """Ripple of the transistor filter in one record."""
+    try:
+        value = float(record["transistors"]["ripple_db"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise RecordError(f"record has no ripple ({error})") from None
+    if not math.isfinite(value) or value < 0:
+        raise RecordError(f"record has a ripple of {value} dB")
+    return value
+
+
 def drift_rows(records, temperatures, reference=DRIFT_REFERENCE):
     """Cutoff at each temperature and its change against the reference, coolest first."""
     if reference not in records:
@@ -148,13 +160,13 @@ def drift_rows(records, temperatures, reference=DRIFT_REFERENCE):
     for corner in sorted(temperatures, key=temperatures.get):
         label = [f"{temperatures[corner]:g}", corner]
         if corner not in records:
-            rows.append(label + ["failed", "", "", ""])
+            rows.append(label + ["failed", "", "", "", ""])
             continue
         values = cutoffs(records[corner])
         cells = []
         for value, start in zip(values, base):
             cells += [f"{value / 1e6:.4f}", f"{100 * (value / start - 1):+.1f}"]
-        rows.append(label + cells)
+        rows.append(label + cells + [f"{ripple(records[corner]):.2f}"])
     return rows
 
 
@@ -173,6 +185,7 @@ def drift(signoff, cores):
         try:
             records[corner] = load_record(folder)
             cutoffs(records[corner])
+            ripple(records[corner])
         except RecordError as problem:
             records.pop(corner, None)
             failures.append(f"- {corner}, vc {text} V: {problem}")
@@ -333,16 +346,23 @@ def main():
                 f"{','.join(DRIFT_CORNERS)} --at model_vc={fixed}`` then holds that vc from {coolest} C to "
                 f"{warmest} C at tt and 1.8 V (the corners {others} of {RECORDS}). The cutoff moves with the "
                 "mobility of the triode devices, so the table shows what a tuner must correct when the part warms "
-                f"or cools after it was tuned. The changes are against the cutoff at {reference} C.",
+                f"or cools after it was tuned. The changes are against the cutoff at {reference} C, and the ripple "
+                "is read from 1 kHz to 1.92 MHz as in the ripple row.",
                 100, break_on_hyphens=False, break_long_words=False),
             "",
-            rst_table(["temperature (C)", "corner", "transistors (MHz)", "change (%)", "model (MHz)", "change (%)"],
-                      drift_table),
+            rst_table(["temperature (C)", "corner", "transistors (MHz)", "change (%)", "model (MHz)", "change (%)",
+                       "ripple, transistors (dB)"], drift_table),
             "",
             f"Over the range the transistor filter's cutoff moves from {min(changes):+.1f}% to {max(changes):+.1f}%"
             f" of its value at {reference} C.",
             "",
         ]
+        below = [row[0] for row in drift_table if row[2] != "failed" and float(row[2]) < RIPPLE_EDGE_MHZ]
+        if below:
+            text += [textwrap.fill(
+                f"At {' and '.join(below)} C the cutoff lies below the {RIPPLE_EDGE_MHZ:g} MHz edge of the ripple "
+                "band, so the ripple there holds the start of the roll-off, which is the loss that the edge of "
+                "the channel would see.", 100, break_on_hyphens=False), ""]
     else:
         text += ["The record over temperature is missing because its runs failed (see Failures).", ""]
     text += [
