@@ -268,3 +268,34 @@ def test_missing_or_garbled_transimpedance_fails(value):
     print(f"datasheet test: transimpedance {value!r} at ff_cold")
     with pytest.raises(DatasheetError, match="ff_cold printed no number for dc_transimpedance_kohm"):
         datasheet.operating_section(curve_runs(ff_cold={"dc_transimpedance_kohm": value}), SUPPLY, TUNED_ROW)
+
+
+# checks of the run besides the spec rows
+
+def test_failed_check_besides_spec_is_written_down(tmp_path):
+    report = json.loads(REPORT.read_text())
+    report["checks"]["faults"] = {"status": "error", "items": [
+        {"name": "planted", "status": "error", "text": "patch exited with 1"},
+        {"name": "other", "status": "pass", "text": "failed as it should"}]}
+    report["checks"]["lock"] = {"status": "pass", "items": []}
+    report["checks"]["logic"] = {"status": "n/a", "items": [], "notes": ["no Liberty"]}
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    print("datasheet test: a faults check that could not run")
+    text = flat(table(report=path))
+    assert "The ``faults`` check of the same run reads ERROR: planted, error: patch exited with 1." in text
+    assert "other" not in text
+    assert "``lock``" not in text and "``logic``" not in text
+
+
+def test_known_case_has_no_other_check():
+    assert "check of the same run" not in table()
+
+
+def test_garbled_check_besides_spec_fails(tmp_path):
+    report = json.loads(REPORT.read_text())
+    report["checks"]["faults"] = {"items": []}
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    with pytest.raises(TableError, match="not a signoff report"):
+        table(report=path)

@@ -117,6 +117,21 @@ def load_report(path):
         raise TableError(f"{path}: not a signoff report ({error})") from None
 
 
+def other_checks(report, path):
+    """What each check other than spec that did not pass says about its items."""
+    found = []
+    try:
+        for name, check in report["checks"].items():
+            if name == "spec" or check["status"] in ("pass", "n/a"):
+                continue
+            items = [f"{item['name']}, {item['status']}: {item.get('text', '').rstrip('.')}"
+                     for item in check.get("items", []) if item["status"] != "pass"]
+            found.append((name, check["status"], items or [str(note) for note in check.get("notes", [])]))
+    except (AttributeError, KeyError, TypeError) as error:
+        raise TableError(f"{path}: not a signoff report ({error})") from None
+    return found
+
+
 def read_report(path):
     """Verdict and the spec check's result for each row of a report.json."""
     report = load_report(path)
@@ -282,6 +297,10 @@ def spec_section(config_path, values_path, report_path, command, generator, draw
                          f"The run says: {result.text.rstrip('.')}.")
         elif result.status != "pass":
             notes.append(f"``{name}`` is missed: {result.text.rstrip('.')}.")
+
+    # a run can fail outside the spec rows too
+    for check, status, items in other_checks(load_report(report_path), report_path):
+        notes.append(f"The ``{check}`` check of the same run reads {status.upper()}: {'; '.join(items) or 'no item'}.")
 
     header = ["row", "limit"] + config.corners + ["status", "source"]
     widths = [44, 14] + [12] * len(config.corners) + [10, 12]
