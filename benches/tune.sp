@@ -54,9 +54,11 @@ end
 let f3db_mhz = f3db / 1e6
 let ripple_db = gain_max - gain_min
 let atten_10m_db = gain[0] - gain_10m
+let dc_transimpedance_kohm = 10 ^ (gain[0] / 20) / 1e3
 echo "f3db_mhz = $&f3db_mhz"
 echo "ripple_db = $&ripple_db"
 echo "atten_10m_db = $&atten_10m_db"
+echo "dc_transimpedance_kohm = $&dc_transimpedance_kohm"
 .endc
 
 .end

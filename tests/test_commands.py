@@ -45,8 +45,9 @@ def test_make_sim_on_a_fresh_clone(tmp_path):
     assert result.returncode == 0
     assert "layout: wrote build/gds/integrator1.gds" in result.stdout
     tuned = re.search(r"^tune tt: vc_v=([-+0-9.eE]+), f3db_mhz=([-+0-9.eE]+), ripple_db=([-+0-9.eE]+), "
-                      r"atten_10m_db=([-+0-9.eE]+)$", result.stdout, re.M)
+                      r"atten_10m_db=([-+0-9.eE]+), dc_transimpedance_kohm=([-+0-9.eE]+)$", result.stdout, re.M)
     assert tuned is not None
     assert 0.5 <= float(tuned.group(1)) <= 1.4
     assert float(tuned.group(2)) == pytest.approx(2.1, abs=0.01)
+    assert 4 < float(tuned.group(5)) < 8
     assert "plot_response: wrote doc/response.png" in result.stdout
