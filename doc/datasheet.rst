@@ -429,8 +429,8 @@ which read SIGNOFF FAIL.
 .. end generated filter table
 
 The sign-off run draws the offset samples at tt. doc/offset_corners.rst holds the same 30
-samples at ss_cold and ff_hot, and doc/crossings.rst the shortest benches at the crossings of the
-ranges.
+samples at ss_cold, ss_hot, ff_cold and ff_hot, and doc/crossings.rst the shortest benches at the
+crossings of the ranges, with the DC transimpedance of each.
 
 The drawn integrator
 ~~~~~~~~~~~~~~~~~~~~

@@ -103,7 +103,7 @@ Findings on the first plan
      - Thirty offset samples at every corner take most of the CI time.
      - minor
      - The offset row runs its 30 samples at the typical corner, where the tool draws them.
-       ``make offset-corners`` runs them at ss_cold and ff_hot outside CI.
+       ``make offset-corners`` runs them at ss_cold, ss_hot, ff_cold and ff_hot outside CI.
      - ``offset`` bench and doc/offset_corners.rst.
    * - DR-11
      - An integrator bench without its next stage breaks the loading rule, and one drawn cell

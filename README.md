@@ -8,7 +8,8 @@ needs no switched resistor or capacitor banks.
 
 The filter is the signal-flow graph of a doubly terminated LC ladder (Rin = Rout = 1 kOhm,
 C1 = C3 = 167.95 pF, L2 = 82.48 uH), with the middle state scaled by one half. Its DC current gain
-is one half, so the DC transimpedance into the 12 kOhm load is 6 kOhm.
+is one half, so the DC transimpedance into the 12 kOhm load is 6 kOhm by design. It follows the
+sheet resistance of the load, from 5.3 kOhm at ff_cold to 7.0 kOhm at ss_hot (6.15 kOhm at tt).
 
 ```
  mixer                                                                        ADC
@@ -65,11 +66,13 @@ doc/failures.rst gives the analysis and the attempts. At a fixed `vc` the cutoff
 temperature (doc/records.rst), so a product holds it with an automatic tuner.
 
 Outside CI, `make crossings` runs the shortest benches at the crossings of the ranges
-(doc/crossings.rst), with integrator 1 extracted. The last run missed the same project rows at
-the cold crossings of the fast and skewed processes and with low passives at tt, and the tuning
-span at ff with 1.62 V and 85 C. With low passives at tt the power read 1.51 mW (27 C) and 1.61 mW
-(-20 C). The specification gives the power at tt alone, and `signoff/pending` lists these
-crossings too.
+(doc/crossings.rst), with integrator 1 extracted. The last run missed `full_scale_triode` at five
+crossings (the cold ones of ff, sf and fs, and tt with low passives at 27 C and -20 C),
+`reach_slope` at seven, and the tuning span at ff with 1.62 V and 85 C. Every other row held. The crossings also read the power rows, which the specification
+gives at tt alone. With low passives at tt the power reads 1.51 mW at 27 C and 1.61 mW at -20 C,
+and four more crossings read 1.32 mW to 1.43 mW against the 1.3 mW that leaves the tuner its share.
+`signoff/pending` lists these crossings. The DC transimpedance over the crossings runs from
+5.1 kOhm (tt with low passives at -20 C) to 7.3 kOhm (tt with high passives at 85 C).
 
 ## Circuit
 
@@ -149,7 +152,7 @@ the `startup` run.
 | vdd | supply | 1.62 V to 1.98 V |
 | vss | supply | ground |
 | inp, inn | input | differential current from the mixer into integrator 1's integrating nodes, near 0.85 V, 20 uA peak full scale |
-| outp, outn | output | differential voltage into the ADC, 6 kOhm DC transimpedance, common mode near vdd/2 |
+| outp, outn | output | differential voltage into the ADC, 6 kOhm DC transimpedance (5.3 kOhm to 7.0 kOhm over the corners), common mode near vdd/2 |
 | vc | input | control voltage, 0.5 V to 1.4 V, a higher `vc` gives a higher cutoff |
 
 The inputs are integrating nodes, so the mixer's output resistance and capacitance count in
