@@ -8,8 +8,8 @@ xm2 outn xn sn vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=5.8 as=5.8 pd=40.58 
 
 * triode devices on vc, each beside its own resistor
 * The resistor carries the branch current when vc is low and sets the lowest transconductance.
-* W/L 2.2 lets vc = 1.4 V reach 2.31 MHz at ss_hot, where mobility is lowest. The tuned vc is then
-* 0.7 V to 1.07 V over the corners, with 0.3 V to 0.6 V of overdrive.
+* W/L 2.2 lets vc = 1.4 V reach 2.31 MHz at ss_hot, where mobility is lowest. The tuned vc then
+* lies between 0.70 V (ff_cold) and 1.07 V (ss_hot).
 xm3 sp vc vss vss sky130_fd_pr__nfet_01v8_lvt w=17.6 l=8 nf=4 ad=5.1 as=5.1 pd=35.78 ps=35.78
 xm4 sn vc vss vss sky130_fd_pr__nfet_01v8_lvt w=17.6 l=8 nf=4 ad=5.1 as=5.1 pd=35.78 ps=35.78
 xr1 sp vss vss sky130_fd_pr__res_high_po w=0.69 l=34

@@ -36,7 +36,7 @@ to 2.1 MHz first. The datasheet holds every row against its limit at each corner
 | attenuation at 10 MHz | at least 35 dB | 48.9 dB | 49.4 dB | 49.7 dB | 48.3 dB | 48.6 dB |
 | input offset, sigma of 30 samples | at most 400 nA | 245 nA | 281 nA | 215 nA | 302 nA | 219 nA |
 | input noise, 1 kHz to 2.1 MHz | at most 20 nA rms | 14.0 nA | | | | |
-| power | at most 1.5 mW | 1.27 mW | | | | |
+| power | at most 1.5 mW, 1.3 mW without the tuner | 1.27 mW | | | | |
 | THD at 20 uA peak, 1.8 MHz | at most -40 dB | -46.1 dB | -45.2 dB | -45.6 dB | -43.0 dB | -46.9 dB |
 | least loop margin at the tuned `vc` | at least 45 deg | 71 deg | 74 deg | 66 deg | 77 deg | 68 deg |
 | least loop margin at `vc` = 0.5 V and 1.4 V | at least 45 deg | 82, 59 | 86, 62 | 83, 63 | 81, 56 | 81, 57 |
@@ -68,10 +68,11 @@ temperature (doc/records.rst), so a product holds it with an automatic tuner.
 Outside CI, `make crossings` runs the shortest benches at the crossings of the ranges
 (doc/crossings.rst), with integrator 1 extracted. The last run missed `full_scale_triode` at five
 crossings (the cold ones of ff, sf and fs, and tt with low passives at 27 C and -20 C),
-`reach_slope` at seven, and the tuning span at ff with 1.62 V and 85 C. Every other row held. The crossings also read the power rows, which the specification
-gives at tt alone. With low passives at tt the power reads 1.51 mW at 27 C and 1.61 mW at -20 C,
-and four more crossings read 1.32 mW to 1.43 mW against the 1.3 mW that leaves the tuner its share.
-`signoff/pending` lists these crossings. The DC transimpedance over the crossings runs from
+`reach_slope` at seven, and the tuning span at ff with 1.62 V and 85 C. The crossings also read
+the power rows, which the specification gives at tt alone. With low passives at tt the power reads
+1.51 mW at 27 C and 1.61 mW at -20 C, and four more crossings read 1.32 mW to 1.43 mW against the
+1.3 mW that leaves the tuner its share. Every other row held, and `signoff/pending` lists these
+crossings. The DC transimpedance over the crossings runs from
 5.1 kOhm (tt with low passives at -20 C) to 7.3 kOhm (tt with high passives at 85 C).
 
 ## Circuit
