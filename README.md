@@ -338,8 +338,8 @@ The IP has no logic, so it has no logic testbench and no OpenROAD flow.
 Every command that simulates draws integrator 1 first when build/gds/integrator1.gds is missing or
 older than the layout scripts, so `make sim` works on a fresh clone.
 
-`.ci/run` installs what it uses and calls `make test`. The whole of it takes about two minutes on
-8 cores.
+`.ci/run` installs what it uses and calls `make test`. The whole of it took 4 min 6 s on 8 cores in
+its last run on a clean clone, with an empty HOME.
 
 ## Files
 
