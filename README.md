@@ -321,7 +321,9 @@ reads SIGNOFF PASS is signed off. A row of the sign-off that stands in `signoff/
 last line read SIGNOFF OPEN. The file also holds the project's own open items, which CI prints
 before the run.
 
-The IP has no logic, so it has no logic testbench and no OpenROAD flow.
+The IP has no logic yet, so it has no logic testbench and no OpenROAD flow. The automatic tuner
+and its logic (clkgen) are the next blocks of the plan, and `signoff/pending` lists them as not
+built.
 
 | command | what it does |
 |---|---|
