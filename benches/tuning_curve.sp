@@ -36,11 +36,6 @@ echo "in_cm_v = $&in_cm_v"
 echo "out_cm_v = $&out_cm_v"
 echo "supply_ua = $&supply_ua"
 
-* DC transimpedance at the tuned vc, from 1 kHz
-ac lin 1 1k 1k
-let dc_transimpedance_kohm = real(v(outp) - v(outn)) / 1e3
-echo "dc_transimpedance_kohm = $&dc_transimpedance_kohm"
-
 * cutoff from 0.5 V to 1.4 V in 50 mV steps
 setplot const
 let curve_points = 19

@@ -208,14 +208,16 @@ TRANSIMPEDANCE = {"tt": "6.1455", "ss_cold": "6.6462", "ss_hot": "7.0044", "ff_c
 
 
 def curve_runs(**changes):
-    """Tuning curve runs at every corner, with figures of a known case, changed per corner."""
+    """Tuning curve and tune runs at every corner, with figures of a known case, changed per corner."""
     runs = {}
     for corner in LOCKED_CORNERS:
         figures = {"vc_v": "0.8", "f3db_mhz": "2.1", "supply_ua": "700", "in_cm_v": "0.85", "out_cm_v": "0.9",
                    "dc_transimpedance_kohm": TRANSIMPEDANCE[corner]}
         figures.update(changes.get(corner, {}))
-        runs[("tuning_curve", corner)] = Run("tuning_curve", corner, figures={key: value for key, value in
-                                                                            figures.items() if value is not None})
+        figures = {key: value for key, value in figures.items() if value is not None}
+        transimpedance = {key: figures.pop(key) for key in ("dc_transimpedance_kohm",) if key in figures}
+        runs[("tuning_curve", corner)] = Run("tuning_curve", corner, figures=figures)
+        runs[("tune", corner)] = Run("tune", corner, figures=transimpedance)
     return runs
 
 

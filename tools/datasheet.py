@@ -292,10 +292,11 @@ def operating_section(runs, supply, row):
                                       for corner in CORNERS],
              ["output common mode"] + [number(printed(runs, "tuning_curve", corner, "out_cm_v")) + " V"
                                        for corner in CORNERS],
-             ["DC transimpedance at 1 kHz"] + [number(printed(runs, "tuning_curve", corner,
+             ["DC transimpedance at 1 kHz"] + [number(printed(runs, "tune", corner,
                                                                 "dc_transimpedance_kohm")) + " kOhm"
                                                for corner in CORNERS]]
-    text = generated(f"the operating point at the tuned vc in ``{run_name(CURVES, 'tuning_curve', 'CORNER')}``",
+    text = generated(f"the operating point at the tuned vc in ``{run_name(CURVES, 'tuning_curve', 'CORNER')}``, "
+                     f"and the DC transimpedance in ``{run_name(FILTER, 'tune', 'CORNER')}``",
                      ["figure"] + CORNERS, lines, [30] + [12] * len(CORNERS))
     if untuned:
         text += "\n\n" + paragraph(f"The search did not reach 2.1 MHz at {', '.join(untuned)}, so the figures "
