@@ -340,7 +340,7 @@ built.
 Every command that simulates draws integrator 1 first when build/gds/integrator1.gds is missing or
 older than the layout scripts, so `make sim` works on a fresh clone.
 
-`.ci/run` installs what it uses and calls `make test`. The whole of it took 3 min 46 s on 8 cores in
+`.ci/run` installs what it uses and calls `make test`. The whole of it took 4 min 8 s on 8 cores in
 its last run on a clean clone, with an empty HOME.
 
 ## Files
