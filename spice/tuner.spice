@@ -1,0 +1,185 @@
+* Automatic tuner
+.subckt tuner vdd vss vcm nbias pbias ph1 ph2 hold rst_n auto vc
+
+* control logic, minimum-size 1.8 V gates
+* run = auto and rst_n and not hold and not missing
+xinv_auto_p autob auto vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinv_auto_n autob auto vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinv_rst_p rst rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinv_rst_n rst rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnor_p1 nor1 autob vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xnor_p2 nor2 rst nor1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xnor_p3 nor3 hold nor2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xnor_p4 run missing nor3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xnor_n1 run autob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnor_n2 run rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnor_n3 run hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnor_n4 run missing vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinv_run_p runb run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinv_run_n runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* complements of the phases for the transmission gates
+xinv_ph1_p ph1b ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xinv_ph1_n ph1b ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinv_ph2_p ph2b ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xinv_ph2_n ph2b ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* missing clock: ph1 empties a small capacitor that a 70 nA source fills in about 1 us
+xmiss_src miss_cap pbias_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmiss_rst miss_cap ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmiss_c miss_cap vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xinv_miss_p missb miss_cap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinv_miss_n missb miss_cap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinv_miss2_p missing missb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinv_miss2_n missing missb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* bias of the tuner, off in manual mode
+* pbias_on and nbias_on follow pbias and nbias while auto is high and turn their sources off otherwise.
+xpon_t pbias_on autob pbias vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpon_n pbias_on auto pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpon_off pbias_on auto vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnon_t nbias_on auto nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnon_p nbias_on autob nbias vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnon_off nbias_on autob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* dV source, 6 uA through 2 x 40 kOhm centred on vcm
+* The switched capacitors load each end with about 40 kOhm, so dV settles near 0.13 V.
+xdv_src ra pbias_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.6 l=8 nf=2 ad=3.94 as=3.94 pd=28.38 ps=28.38
+xdv_ra ra vcm vss sky130_fd_pr__res_high_po w=0.69 l=86
+xdv_rb vcm rb vss sky130_fd_pr__res_high_po w=0.69 l=86
+xdv_snk rb nbias_on vss vss sky130_fd_pr__nfet_01v8 w=11 l=4 nf=2 ad=3.19 as=3.19 pd=22.58 ps=22.58
+
+* reservoirs
+xres_a ra vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xres_b rb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* master gates sample the reservoirs on ph1, with C_s
+xsga_n ga ph1 ra vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsga_p ga ph1b ra vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsgb_n gb ph1 rb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsgb_p gb ph1b rb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold_a ga vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xhold_b gb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* master, a quarter of the unit copy: one finger of each of its devices
+xma da ga sa vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmb db gb sb vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xta sa vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=8 nf=1 ad=1.28 as=1.28 pd=9.68 ps=9.68
+xtb sb vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=8 nf=1 ad=1.28 as=1.28 pd=9.68 ps=9.68
+xra1 sa ra2 vss sky130_fd_pr__res_high_po w=0.69 l=34
+xra2 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.69 l=34
+xra3 ra3 ra4 vss sky130_fd_pr__res_high_po w=0.69 l=34
+xra4 ra4 vss vss sky130_fd_pr__res_high_po w=0.69 l=34
+xrb1 sb rb2 vss sky130_fd_pr__res_high_po w=0.69 l=34
+xrb2 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.69 l=34
+xrb3 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.69 l=34
+xrb4 rb4 vss vss sky130_fd_pr__res_high_po w=0.69 l=34
+xpa da cpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpb db cpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* master's replica pair and diode, at the master's current density
+xqa cpm ga qa vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xqb cpm gb qb vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xua qa vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=8 nf=1 ad=1.28 as=1.28 pd=9.68 ps=9.68
+xub qb vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=8 nf=1 ad=1.28 as=1.28 pd=9.68 ps=9.68
+xrqa1 qa rqa2 vss sky130_fd_pr__res_high_po w=0.69 l=34
+xrqa2 rqa2 rqa3 vss sky130_fd_pr__res_high_po w=0.69 l=34
+xrqa3 rqa3 rqa4 vss sky130_fd_pr__res_high_po w=0.69 l=34
+xrqa4 rqa4 vss vss sky130_fd_pr__res_high_po w=0.69 l=34
+xrqb1 qb rqb2 vss sky130_fd_pr__res_high_po w=0.69 l=34
+xrqb2 rqb2 rqb3 vss sky130_fd_pr__res_high_po w=0.69 l=34
+xrqb3 rqb3 rqb4 vss sky130_fd_pr__res_high_po w=0.69 l=34
+xrqb4 rqb4 vss vss sky130_fd_pr__res_high_po w=0.69 l=34
+xqd cpm cpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+
+* master off in manual mode: its gates go to vss
+xoff_a ga autob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoff_b gb autob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* steering: the master's outputs go to the summing nodes while run is high, to one dump node otherwise
+* The two sides' outputs cancel on the dump node, which a resistor keeps near vcm.
+xsta_n da run suma vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsta_p da runb suma vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstb_n db run sumb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstb_p db runb sumb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdpa_n da runb dump vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdpa_p da run dump vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdpb_n db runb dump vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdpb_p db run dump vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdump dump vcm vss sky130_fd_pr__res_high_po w=0.69 l=20
+
+* switched capacitors, charged from the reservoirs on ph1 and emptied into the summing nodes on ph2
+xs1a_n csa ph1 ra vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs1a_p csa ph1b ra vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs2a_n csa ph2 suma vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2a_p csa ph2b suma vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs1b_n csb ph1 rb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs1b_p csb ph1b rb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs2b_n csb ph2 sumb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2b_p csb ph2b sumb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* C_s, units of the filter's capacitor arrays
+xcsa1 csa vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
+xcsa2 csa vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
+xcsa3 csa vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
+xcsa4 csa vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
+xcsa5 csa vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
+xcsa6 csa vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
+xcsa7 csa vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
+xcsb1 csb vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
+xcsb2 csb vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
+xcsb3 csb vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
+xcsb4 csb vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
+xcsb5 csb vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
+xcsb6 csb vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
+xcsb7 csb vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
+
+* summing nodes
+xsum_a suma vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xsum_b sumb vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+
+* loop amplifier, a transconductor into the loop capacitor
+* 0.3 uA per side in weak inversion; 320 um2 gates for offset
+xla_a la_d suma la_t vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xla_b vint sumb la_t vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xla_pd la_d la_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xla_po vint la_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xla_tail la_t la_g vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=4 ad=0.96 as=0.96 pd=7.18 ps=7.18
+xla_on la_g run nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xla_off la_g runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* loop capacitor
+xcint vint vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* reference ladder for the clamps and the preset, 1 uA: 0.5, 1.0 and 1.4 V at tt
+xref_src t14 pbias_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.3 l=8 ad=0.67 as=0.67 pd=5.18 ps=5.18
+xref_r1 t14 t10 vss sky130_fd_pr__res_high_po w=0.35 l=393
+xref_r2 t10 t05 vss sky130_fd_pr__res_high_po w=0.35 l=491
+xref_r3 t05 vss vss sky130_fd_pr__res_high_po w=0.35 l=491
+xref_t pbias_ref autob pbias vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xref_tn pbias_ref auto pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xref_off pbias_ref auto vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* lower clamp, a follower whose diode sits on the 0.5 V tap
+xcl_src g_lo pbias_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcl_d g_lo g_lo t05 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcl_f vdd g_lo vint vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcl_off g_lo autob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* upper clamp, the same in PMOS on the 1.4 V tap
+xch_snk g_hi nbias_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xch_d g_hi g_hi t14 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xch_f vss g_hi vint vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xch_off g_hi auto vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* preset to the 1.0 V tap in reset
+xpre_n vint rst t10 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpre_p vint rst_n t10 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ripple filter, pole near 200 kHz with the filter's gates on vc
+xrf vint vf vss sky130_fd_pr__res_high_po w=0.69 l=26
+xcf vf vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* output stage, a transmission gate that auto opens
+xout_n vc auto vf vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xout_p vc autob vf vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+.ends tuner
