@@ -18,6 +18,14 @@ xnor_n4 run missing vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 xinv_run_p runb run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xinv_run_n runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* conn = run or rst, the amplifier's output branch on its integrator
+xconn_p1 cq rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xconn_p2 connb run cq vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xconn_n1 connb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xconn_n2 connb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinv_conn_p conn connb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinv_conn_n conn connb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * complements of the phases for the transmission gates
 xinv_ph1_p ph1b ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xinv_ph1_n ph1b ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -47,7 +55,11 @@ xnon_off nbias_on autob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as
 xdv_src ra pbias_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.6 l=8 nf=2 ad=3.94 as=3.94 pd=28.38 ps=28.38
 xdv_ra ra vcm vss sky130_fd_pr__res_high_po w=0.69 l=86
 xdv_rb vcm rb vss sky130_fd_pr__res_high_po w=0.69 l=86
-xdv_snk rb nbias_on vss vss sky130_fd_pr__nfet_01v8 w=11 l=4 nf=2 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xdv_snk rb dv_ng vss vss sky130_fd_pr__nfet_01v8 w=11 l=4 nf=2 ad=3.19 as=3.19 pd=22.58 ps=22.58
+
+* sink set by a copy of the source, so that no net current flows into vcm
+xdv_ref dv_ng pbias_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.6 l=8 nf=2 ad=3.94 as=3.94 pd=28.38 ps=28.38
+xdv_nd dv_ng dv_ng vss vss sky130_fd_pr__nfet_01v8 w=11 l=4 nf=2 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * reservoirs
 xres_a ra vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -109,14 +121,14 @@ xdpb_p db run dump vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd
 xdump dump vcm vss sky130_fd_pr__res_high_po w=0.69 l=20
 
 * switched capacitors, charged from the reservoirs on ph1 and emptied into the summing nodes on ph2
-xs1a_n csa ph1 ra vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs1a_p csa ph1b ra vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs2a_n csa ph2 suma vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs2a_p csa ph2b suma vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs1b_n csb ph1 rb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs1b_p csb ph1b rb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs2b_n csb ph2 sumb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs2b_p csb ph2b sumb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs1a_n csa ph1 ra vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xs1a_p csa ph1b ra vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xs2a_n csa ph2 suma vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xs2a_p csa ph2b suma vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xs1b_n csb ph1 rb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xs1b_p csb ph1b rb vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xs2b_n csb ph2 sumb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xs2b_p csb ph2b sumb vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * C_s, units of the filter's capacitor arrays
 xcsa1 csa vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
@@ -138,24 +150,49 @@ xcsb7 csb vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
 xsum_a suma vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xsum_b sumb vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
-* loop amplifier, a transconductor into the loop capacitor
-* 0.3 uA per side in weak inversion; 320 um2 gates for offset
-xla_a la_d suma la_t vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xla_b vint sumb la_t vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xla_pd la_d la_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xla_po vint la_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xla_tail la_t la_g vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=4 ad=0.96 as=0.96 pd=7.18 ps=7.18
-xla_on la_g run nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xla_off la_g runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* loop amplifier, a Miller integrator
+* 0.5 uA a side, the LVT pair in weak inversion, for an input down to 0.55 V, with 480 um2 gates and the LVT loads at W/L = 2 to
+* keep their drains 0.8 V up at 1.62 V, for an offset sigma near 0.3 mV
+* The inputs are crossed because the output stage inverts.
+xla_a la_d la_ia la_t vss sky130_fd_pr__nfet_01v8_lvt w=60 l=8 nf=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xla_b la_x la_ib la_t vss sky130_fd_pr__nfet_01v8_lvt w=60 l=8 nf=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xla_pd la_d la_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=12 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xla_po la_x la_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=12 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xla_tail la_t la_g vss vss sky130_fd_pr__nfet_01v8 w=1.82 l=4 ad=0.53 as=0.53 pd=4.42 ps=4.42
+xla_on la_g auto nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xla_off la_g autob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* loop capacitor
-xcint vint vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* In hold the amplifier stays biased with its output branch parked on the diode, so that the
+* integrator holds and restarts without a step.
+xlr_n la_x conn la_o vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlr_p la_x connb la_o vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlk_n la_x connb la_d vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlk_p la_x conn la_d vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* reference ladder for the clamps and the preset, 1 uA: 0.5, 1.0 and 1.4 V at tt
+* In reset the amplifier follows the 1.0 V tap with vint as its feedback, which presets vint and
+* leaves the integrator at its balance, so that nothing steps on release.
+xia_sn la_ia rst_n sumb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xia_sp la_ia rst sumb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xia_rn la_ia rst vint vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xia_rp la_ia rst_n vint vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xib_sn la_ib rst_n suma vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib_sp la_ib rst suma vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xib_rn la_ib rst t10 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib_rp la_ib rst_n t10 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output stage, 8 uA at the mirror's current density, so that the systematic offset cancels
+xlo_p vint la_o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=12 nf=32 ad=111.36 as=111.36 pd=786.56 ps=786.56
+xlo_n vint nbias_on vss vss sky130_fd_pr__nfet_01v8 w=14.56 l=4 nf=4 ad=4.22 as=4.22 pd=30.28 ps=30.28
+
+* integrating capacitor, 37 pF
+xcint la_o vint sky130_fd_pr__cap_mim_m3_1 w=136 l=136
+
+* reference ladder for the clamps and the preset, 1 uA: 0.5, 1.1 and 1.5 V at tt
+* The taps fall by about 14% at ss_hot, where the tuner locks near 1.1 V.
 xref_src t14 pbias_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.3 l=8 ad=0.67 as=0.67 pd=5.18 ps=5.18
-xref_r1 t14 t10 vss sky130_fd_pr__res_high_po w=0.35 l=393
-xref_r2 t10 t05 vss sky130_fd_pr__res_high_po w=0.35 l=491
-xref_r3 t05 vss vss sky130_fd_pr__res_high_po w=0.35 l=491
+xref_r1 t14 t10 vss sky130_fd_pr__res_high_po w=0.35 l=386
+xref_r2 t10 t05 vss sky130_fd_pr__res_high_po w=0.35 l=579
+xref_r3 t05 vss vss sky130_fd_pr__res_high_po w=0.35 l=482
 xref_t pbias_ref autob pbias vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xref_tn pbias_ref auto pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xref_off pbias_ref auto vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -171,13 +208,9 @@ xch_d g_hi g_hi t14 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 xch_f vss g_hi vint vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xch_off g_hi auto vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* preset to the 1.0 V tap in reset
-xpre_n vint rst t10 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpre_p vint rst_n t10 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 * ripple filter, pole near 200 kHz with the filter's gates on vc
 xrf vint vf vss sky130_fd_pr__res_high_po w=0.69 l=26
-xcf vf vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcf vf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * output stage, a transmission gate that auto opens
 xout_n vc auto vf vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
