@@ -1,16 +1,19 @@
 * Baycif filter top level
-.subckt baycif vdd vss inp inn outp outn vc
-xloops vdd vss inp inn outp outn vc inp inn m1 m1 x2p x2n x2p x2n m2 m2 x3p x3n x3p x3n m3 m3
-+ baycif_loops
+.subckt baycif vdd vss inp inn outp outn vc auto rst_n ph1 ph2 hold
+xloops vdd vss inp inn outp outn vc auto rst_n ph1 ph2 hold
++ inp inn m1 m1 x2p x2n x2p x2n m2 m2 x3p x3n x3p x3n m3 m3 baycif_loops
 .ends baycif
 
 * The loops are closed one level up, so that the loop testbench can open each of them at a port.
 * The integrating nodes of integrator 1 are the filter inputs.
-.subckt baycif_loops vdd vss inp inn outp outn vc g1p g1n m1o m1i a2p a2n g2p g2n m2o m2i
+.subckt baycif_loops vdd vss inp inn outp outn vc auto rst_n ph1 ph2 hold g1p g1n m1o m1i a2p a2n g2p g2n m2o m2i
 + a3p a3n g3p g3n m3o m3i
 
 * bias
 xbias vdd vss vc nbias pbias vcm bias
+
+* tuner
+xtune vdd vss vcm nbias pbias ph1 ph2 hold rst_n auto vc tuner
 
 * integrator 1, drawn
 * Its own loss copy is closed onto its nodes here, so that a testbench can open it.
