@@ -1,0 +1,45 @@
+Baycif tuner testbench, the filter at the tuner's vc
+
+* Run by benches/tuner.py, which writes the vc to set into the run folder.
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $SIGNOFF_DIR/tuner_vc.spice
+.include $ROOT/spice/baycif.spice
+.include $ROOT/benches/surroundings.spice
+
+* supply and control voltage, manual mode
+vsupply supply 0 dc {vdd}
+vvc vcset 0 dc {vc_set} ac 0
+
+* mixer
+imix inn inp dc 0 ac 1
+
+xfilter vdd 0 inp inn outp outn vc 0 vdd 0 0 vdd baycif
+
+.control
+set num_threads=1
+save v(outp) v(outn) i(vvc)
+
+* load on the vc pin, seen through the 10 kOhm of the surroundings
+alter imix ac = 0
+alter vvc ac = 1
+ac lin 1 10k 10k
+let load_pf = -imag(i(vvc)) / (2 * 3.14159265 * 10e3) * 1e12
+echo "load_pf = $&load_pf"
+
+* -3 dB frequency
+alter imix ac = 1
+alter vvc ac = 0
+ac dec 100 1k 100meg
+let gain = db(v(outp) - v(outn))
+let drop = gain - gain[0] + 3
+let f3db = -1
+meas ac f3db when drop=0 fall=1 > /dev/null
+if f3db <= 0
+  echo "tuner_filter: no -3 dB point between 1 kHz and 100 MHz, run stopped"
+  quit 1
+end
+echo "f3db = $&f3db"
+quit
+.endc
+.end
