@@ -1,4 +1,4 @@
-"""Checks of the tuning search and the start-up measurement"""
+"""Checks of the tuning search, the start-up measurement and the window and settling measures"""
 import math
 import re
 import shutil
@@ -71,3 +71,57 @@ def test_search_fails_without_a_minus_3_db_point(tmp_path):
     code, figures = run_tune_case(tmp_path, 1.0, report_end=True)
     assert code != 0
     assert "vc_v" not in figures
+
+
+def run_step_case(tmp_path, window=("2e-6", "4e-6"), settle=("1e-6", "10e-6")):
+    """Run the first-order step through benches/window.ctl and benches/settle.ctl."""
+    deck = (CASES / "window_settle_step.sp").read_text()
+    deck = deck.replace("WINDOW_CTL", str(ROOT / "benches" / "window.ctl"))
+    deck = deck.replace("SETTLE_CTL", str(ROOT / "benches" / "settle.ctl"))
+    deck = deck.replace("WINDOW_FROM", window[0]).replace("WINDOW_TO", window[1])
+    deck = deck.replace("SETTLE_FROM", settle[0]).replace("SETTLE_TO", settle[1])
+    path = tmp_path / "case.sp"
+    path.write_text(deck)
+    print(f"step case: window {window}, settle {settle}")
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    figures = {name: float(value) for name, value in
+               re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", result.stdout, re.M)}
+    return result.returncode, figures
+
+
+def test_window_reads_average_and_extremes(tmp_path):
+    code, figures = run_step_case(tmp_path)
+    assert code == 0
+    assert figures["ramp_avg"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["ramp_min"] == pytest.approx(0.2, rel=1e-2)
+    assert figures["ramp_max"] == pytest.approx(0.4, rel=1e-2)
+
+
+def test_settle_reads_the_time_constant(tmp_path):
+    """A first-order step enters 1% of its final value after ln(100) time constants."""
+    code, figures = run_step_case(tmp_path)
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(math.log(100), rel=1e-2)
+
+
+def test_settle_reads_zero_when_already_settled(tmp_path):
+    code, figures = run_step_case(tmp_path, settle=("7e-6", "10e-6"))
+    assert code == 0
+    assert figures["settle_us"] == 0
+
+
+def test_settle_reads_never_when_outside_at_the_end(tmp_path):
+    code, figures = run_step_case(tmp_path, settle=("1e-6", "3e-6"))
+    assert code == 0
+    assert figures["settle_us"] == 1000
+
+
+@pytest.mark.parametrize("window, settle", [(("8e-6", "12e-6"), ("1e-6", "10e-6")),
+                                            (("2e-6", "4e-6"), ("1e-6", "12e-6")),
+                                            (("4e-6", "2e-6"), ("1e-6", "10e-6"))])
+def test_windows_outside_the_run_stop_it(tmp_path, window, settle):
+    """A measure past the end of a run reads zero in ngspice, so the deck must stop instead."""
+    code, figures = run_step_case(tmp_path, window=window, settle=settle)
+    assert code != 0
+    assert "settle_us" not in figures
