@@ -37,11 +37,10 @@ xfilter vdd 0 inp inn outp outn vc auto rst_n ph1 ph2 hold baycif
 
 .control
 set num_threads=1
-save v(vc) v(supply) v(vdd) v(outp) v(outn)
+save v(vc) v(supply) v(vdd) v(rst_n) v(outp) v(outn)
 
 * Keep the figures in the const plot, which every later analysis can read.
 setplot const
-let release_time = 2e-6
 let run_time = 150e-6
 let target = 2.1e6
 let vc_settled = 0
@@ -54,10 +53,19 @@ let tuner_current_ua = 0
 
 * settle from reset in auto mode
 * The maximum step is one phase, and the edges set their own breakpoints.
-echo "autotune: running $&run_time s in auto mode, reset released at $&release_time s"
+echo "autotune: running $&run_time s in auto mode from reset"
 tran 10n $&run_time 0 52n
 set auto_plot = $curplot
 let run_end = time[length(time) - 1]
+
+* end of reset, read from its drive
+let half_supply = vecmax(v(supply)) / 2
+let release_time = -1
+meas tran release_time when v(rst_n)=$&half_supply rise=1 > /dev/null
+if release_time < 0
+  echo "autotune: the end of reset was not found, run stopped"
+  quit 1
+end
 
 * settled vc
 let window_wave = v(vc)
