@@ -29,12 +29,13 @@ xtuner vdd_tuner 0 vcm nbias pbias ph1 ph2 hold rst_n auto vc tuner
 
 .control
 set num_threads=1
-save v(vc) i(vtuner) v(xtuner.csa) v(xtuner.csb) v(xtuner.ra) v(xtuner.rb) v(xtuner.suma) v(xtuner.sumb)
+save v(vc) i(vtuner) v(xtuner.csa) v(xtuner.csb) v(xtuner.ga) v(xtuner.gb) v(xtuner.suma) v(xtuner.sumb)
 tran 10n 120u 0 5n
 
 * vc for the settling figures, on a 10 ns grid
 linearize v(vc)
 set wr_singlescale
+set wr_vecnames
 wrdata tuner_vc.txt v(vc)
 setplot tran1
 
@@ -42,23 +43,24 @@ setplot tran1
 meas tran tuner_current avg i(vtuner) from=110u to=120u > /dev/null
 echo "tuner_current = $&tuner_current"
 
-* switched capacitor at the end of each phase of the last whole cycle
+* switched capacitor against the master's gate at the end of phase 1, and against the summing node
+* at the end of phase 2, in the last whole cycle
 * ph1 opens at 62.6 ns and ph2 at 166.8 ns into each 208.3 ns cycle.
 let cycle = 575
 let t_ph1 = 10n + cycle * 208.333n + 51.5n
 let t_ph2 = 114.167n + cycle * 208.333n + 51.5n
 meas tran csa_ph1 find v(xtuner.csa) at=$&t_ph1 > /dev/null
-meas tran ra_ph1 find v(xtuner.ra) at=$&t_ph1 > /dev/null
+meas tran ga_ph1 find v(xtuner.ga) at=$&t_ph1 > /dev/null
 meas tran csb_ph1 find v(xtuner.csb) at=$&t_ph1 > /dev/null
-meas tran rb_ph1 find v(xtuner.rb) at=$&t_ph1 > /dev/null
+meas tran gb_ph1 find v(xtuner.gb) at=$&t_ph1 > /dev/null
 meas tran csa_ph2 find v(xtuner.csa) at=$&t_ph2 > /dev/null
 meas tran suma_ph2 find v(xtuner.suma) at=$&t_ph2 > /dev/null
 meas tran csb_ph2 find v(xtuner.csb) at=$&t_ph2 > /dev/null
 meas tran sumb_ph2 find v(xtuner.sumb) at=$&t_ph2 > /dev/null
 echo "csa_ph1 = $&csa_ph1"
-echo "ra_ph1 = $&ra_ph1"
+echo "ga_ph1 = $&ga_ph1"
 echo "csb_ph1 = $&csb_ph1"
-echo "rb_ph1 = $&rb_ph1"
+echo "gb_ph1 = $&gb_ph1"
 echo "csa_ph2 = $&csa_ph2"
 echo "suma_ph2 = $&suma_ph2"
 echo "csb_ph2 = $&csb_ph2"
