@@ -18,7 +18,6 @@ CYCLE_SPAN_S = 40e-6
 PROBE_VC = 0.9
 F_SW = 19.2e6 / 4
 SLOPE_STEP_V = 5e-3
-FULL_SCALE_A = 20e-6
 NOISE_LOW_HZ = 1e3
 
 FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$", re.M)
@@ -106,15 +105,25 @@ def cell_lines(text, cell, path):
 
 
 def opened_tuner(lines):
-    """The tuner with its output stage cut from vc onto a port of its own, and each switched
-    capacitor replaced by a resistor {rsc} from its reservoir to its summing node."""
+    """The tuner with its output stage cut from vc onto a port of its own, each switched capacitor
+    replaced by a resistor {rsc} from its reservoir to its summing node, and its missing-clock flag
+    held low."""
     header = lines[0].split()
     if "vc" not in header[2:]:
         raise measure.MeasureError("the tuner has no vc port")
     opened = [" ".join(["*", "tuner", "opened"]), " ".join(header[:1] + ["tuner_open"] + header[2:] + ["vc_out"])]
     cut = 0
+    flags = 0
     for line in lines[1:-1]:
         fields = line.split()
+
+        # Hold the missing-clock flag low, because ph2 stays open in this run.
+        if "missing" in fields[1:]:
+            if fields[1] == "missing":
+                fields[1] = "missing_open"
+                flags += 1
+            fields = [("vss" if field == "missing" else field) for field in fields]
+            line = " ".join(fields)
         if fields and fields[0].lower().startswith("xout_"):
             if fields[1] != "vc":
                 raise measure.MeasureError(f"output stage device {fields[0]} does not drive vc")
@@ -124,6 +133,8 @@ def opened_tuner(lines):
         opened.append(line)
     if cut != 2:
         raise measure.MeasureError(f"{cut} output stage devices on vc, a transmission gate of two expected")
+    if not flags:
+        raise measure.MeasureError("no device drives the tuner's missing-clock flag")
     opened += ["rsc_a ra suma {rsc}", "rsc_b rb sumb {rsc}", lines[-1]]
     return "\n".join(opened) + "\n"
 
@@ -137,8 +148,32 @@ def switched_capacitors(lines):
     return devices
 
 
-def closed_loop_noise_rms(freq, loop, noise_freq, density, low, high):
-    """RMS vc noise with the loop closed, the open-loop density over |1 + T|."""
+def lock_resistor(loop_out, nominal, target, span=2.0, steps=30):
+    """Resistor in place of the switched capacitor that balances the loop amplifier with vc held.
+
+    The amplifier integrates, so its output swings from rail to rail across the balance; it falls
+    as the resistor rises, and the search halves a span of nominal/span to nominal*span in log steps
+    until the output sits within 0.2 V of the target.
+    """
+    low, high = np.log(nominal / span), np.log(nominal * span)
+    out_low, out_high = loop_out(np.exp(low)), loop_out(np.exp(high))
+    if not out_high < target < out_low:
+        raise measure.MeasureError(f"the opened loop's output runs from {out_high:.4f} to {out_low:.4f} V over "
+                                   f"the resistor's span, which misses the settled {target:.4f} V")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        out = loop_out(np.exp(middle))
+        if abs(out - target) < 0.2:
+            return np.exp(middle)
+        if out > target:
+            low = middle
+        else:
+            high = middle
+    raise measure.MeasureError(f"no resistor balances the loop amplifier within 0.2 V after {steps} halvings")
+
+
+def closed_loop_density(freq, loop, noise_freq, density):
+    """vc noise density with the loop closed, the open-loop density over |1 + T|."""
     loop_freq = measure.increasing_scale(np.real(freq), "loop gain")
     noise_freq = measure.increasing_scale(np.real(noise_freq), "noise")
     loop = measure.finite(np.asarray(loop, dtype=complex), "loop gain")
@@ -146,10 +181,25 @@ def closed_loop_noise_rms(freq, loop, noise_freq, density, low, high):
         raise measure.MeasureError("loop gain and its frequencies differ in length")
     if noise_freq[0] < loop_freq[0] or noise_freq[-1] > loop_freq[-1]:
         raise measure.MeasureError("the noise sweep reaches outside the loop gain sweep")
-    real = np.interp(np.log10(noise_freq), np.log10(loop_freq), loop.real)
-    imag = np.interp(np.log10(noise_freq), np.log10(loop_freq), loop.imag)
-    closed = np.real(density) / np.abs(1 + real + 1j * imag)
-    return measure.integrated_rms(noise_freq, closed, low, high)
+    return np.real(density) / np.abs(1 + interpolated(loop_freq, loop, noise_freq))
+
+
+def interpolated(freq, values, at):
+    """Complex values at other frequencies, linear in log frequency."""
+    freq = measure.increasing_scale(np.real(freq), "transfer")
+    values = measure.finite(np.asarray(values, dtype=complex), "transfer")
+    if at[0] < freq[0] * (1 - 1e-9) or at[-1] > freq[-1] * (1 + 1e-9):
+        raise measure.MeasureError("a transfer does not cover the noise sweep")
+    log_at = np.log10(at)
+    return (np.interp(log_at, np.log10(freq), values.real) + 1j * np.interp(log_at, np.log10(freq), values.imag))
+
+
+def input_referred_rms(freq, loop, noise_freq, density, hvc, zin, low, high):
+    """RMS input current that the closed-loop vc noise makes at the filter's output, over the band."""
+    noise_freq = measure.increasing_scale(np.real(noise_freq), "noise")
+    vc_density = closed_loop_density(freq, loop, noise_freq, density)
+    gain = np.abs(interpolated(*hvc, noise_freq) / interpolated(*zin, noise_freq))
+    return measure.integrated_rms(noise_freq, vc_density * gain, low, high)
 
 
 def write_param(directory, name, text):
@@ -187,6 +237,11 @@ def main(directory):
     text = simulate.run("benches/tuner_filter.sp", directory, "tuner_filter.log")
     f3db = figures(text, ["load_pf", "f3db"], "filter at the settled vc")["f3db"]
     print(f"tuner: cutoff {f3db / 1e6:.4f} MHz at the settled vc", flush=True)
+    transfer = {}
+    for name in ("z", "hvc"):
+        path = os.path.join(directory, f"tuner_{name}.txt")
+        columns = measure.read_wrdata(path)
+        transfer[name] = (measure.column(columns, "frequency", path).real, measure.column(columns, name if name == "hvc" else "zin", path))
 
     # switched capacitor and the loop broken at vc, a continuous-time estimate
     netlist_path = simulate.setting("SIGNOFF_NETLIST")
@@ -197,10 +252,20 @@ def main(directory):
     text = simulate.run("benches/tuner_cs.sp", directory, "tuner_cs.log")
     cs_pf = figures(text, ["cs_pf"], "switched capacitor")["cs_pf"]
     write_param(directory, "tuner_open.spice", opened_tuner(lines))
-    write_param(directory, "tuner_loop.spice",
-                f".param cload={load_pf:.4f}p\n.param rsc={1 / (cs_pf * 1e-12 * F_SW):.2f}\n")
+
+    def loop_out(rsc):
+        write_param(directory, "tuner_loop.spice",
+                    f".param cload={load_pf:.4f}p\n.param rsc={rsc:.4f}\n.param vc_set={final:.5f}\n")
+        text = simulate.run("benches/tuner_loop_op.sp", directory, "tuner_loop_op.log")
+        return figures(text, ["vc_out_op"], "tuner loop operating point")["vc_out_op"]
+
+    # The sawtooth on the summing nodes moves the lock, so the resistor is searched for the one that
+    # balances the loop amplifier at the vc of the transient.
+    rsc = lock_resistor(loop_out, 1 / (cs_pf * 1e-12 * F_SW), final)
+    vc_loop = loop_out(rsc)
     text = simulate.run("benches/tuner_loop.sp", directory, "tuner_loop.log")
-    vc_loop = figures(text, ["vc_op"], "tuner loop")["vc_op"]
+    if abs(figures(text, ["vc_out_op"], "tuner loop")["vc_out_op"] - vc_loop) > 1e-6:
+        raise measure.MeasureError("the loop run and its search disagree on the operating point")
     path = os.path.join(directory, "tuner_loop.txt")
     columns = measure.read_wrdata(path)
     loop_freq = measure.column(columns, "frequency", path).real
@@ -211,8 +276,10 @@ def main(directory):
     noise_freq = measure.column(columns, "frequency", path).real
     density = measure.column(columns, "onoise_spectrum", path).real
     vc_noise = closed_loop_noise_rms(loop_freq, loop, noise_freq, density, NOISE_LOW_HZ, TARGET_HZ)
+    input_noise = input_referred_rms(loop_freq, loop, noise_freq, density, transfer["hvc"], transfer["z"],
+                                     NOISE_LOW_HZ, TARGET_HZ)
     print(f"tuner: C_s {cs_pf:.4f} pF, loop margin {margin:.1f} deg at {crossover / 1e3:.1f} kHz, "
-          f"vc {vc_loop:.4f} V in the opened loop", flush=True)
+          f"output {vc_loop:.4f} V in the opened loop", flush=True)
 
     # slope of the cutoff on vc, for the noise referred to the input
     cutoffs = []
@@ -221,7 +288,7 @@ def main(directory):
         text = simulate.run("benches/tuner_filter.sp", directory, "tuner_slope.log")
         cutoffs.append(figures(text, ["load_pf", "f3db"], "filter beside the settled vc")["f3db"])
     slope = (cutoffs[1] - cutoffs[0]) / (2 * SLOPE_STEP_V) / f3db
-    noise_a = FULL_SCALE_A / np.sqrt(2) * abs(slope) * vc_noise
+    am_dbc = 20 * np.log10(abs(slope) * vc_noise)
 
     measure.emit("vc_v", final)
     measure.emit("vc_settle_us", settle * 1e6)
@@ -233,10 +300,12 @@ def main(directory):
     measure.emit("cs_pf", cs_pf)
     measure.emit("loop_pm_deg", margin)
     measure.emit("loop_fc_khz", crossover / 1e3)
-    measure.emit("vc_loop_v", vc_loop)
+    measure.emit("loop_out_v", vc_loop)
+    measure.emit("rsc_ratio", rsc * cs_pf * 1e-12 * F_SW)
     measure.emit("vc_noise_uv", vc_noise * 1e6)
     measure.emit("slope_per_v", slope)
-    measure.emit("noise_na", noise_a * 1e9)
+    measure.emit("noise_na", input_noise * 1e9)
+    measure.emit("am_noise_dbc", am_dbc)
     supply = float(simulate.setting("SIGNOFF_VDD"))
     measure.emit("power_mw", -values["tuner_current"] * supply * 1e3)
 

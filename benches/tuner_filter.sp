@@ -18,7 +18,7 @@ xfilter vdd 0 inp inn outp outn vc 0 vdd 0 0 vdd baycif
 
 .control
 set num_threads=1
-save v(outp) v(outn) i(vvc)
+save v(outp) v(outn) v(vc) i(vvc)
 
 * load on the vc pin, seen through the 10 kOhm of the surroundings
 alter imix ac = 0
@@ -40,6 +40,17 @@ if f3db <= 0
   quit 1
 end
 echo "f3db = $&f3db"
+
+* transimpedance, and the transfer from vc to the output for the tuner's noise
+set wr_singlescale
+set wr_vecnames
+let zin = v(outp) - v(outn)
+wrdata tuner_z.txt zin
+alter imix ac = 0
+alter vvc ac = 1
+ac dec 100 1k 100meg
+let hvc = (v(outp) - v(outn)) / v(vc)
+wrdata tuner_hvc.txt hvc
 quit
 .endc
 .end

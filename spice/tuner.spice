@@ -27,19 +27,29 @@ xinv_conn_p conn connb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=
 xinv_conn_n conn connb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * complements of the phases for the transmission gates
-xinv_ph1_p ph1b ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xinv_ph1_n ph1b ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xinv_ph2_p ph2b ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xinv_ph2_n ph2b ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinv_ph1_p ph1b ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
+xinv_ph1_n ph1b ph1 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xinv_ph2_p ph2b ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
+xinv_ph2_n ph2b ph2 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 
-* missing clock: ph1 empties a small capacitor that a 70 nA source fills in about 1 us
-xmiss_src miss_cap pbias_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmiss_rst miss_cap ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmiss_c miss_cap vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xinv_miss_p missb miss_cap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinv_miss_n missb miss_cap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinv_miss2_p missing missb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xinv_miss2_n missing missb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* missing clock: each phase empties a small capacitor that a 0.25 uA source fills in about 0.4 us
+* The time must stay above the 156 ns between pulses of one phase, and short, because the loop
+* amplifier slews vc for as long as the clock is missing and not yet seen. One capacitor for each
+* phase, so that a clock stopped in either phase is seen.
+xmiss1_src miss1_cap pbias_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmiss1_rst miss1_cap ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmiss1_c miss1_cap vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xinv_miss1_p alive1 miss1_cap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinv_miss1_n alive1 miss1_cap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmiss2_src miss2_cap pbias_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmiss2_rst miss2_cap ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmiss2_c miss2_cap vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xinv_miss2_p alive2 miss2_cap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinv_miss2_n alive2 miss2_cap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmiss_p1 missing alive1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmiss_p2 missing alive2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmiss_n1 missing alive1 mq vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmiss_n2 mq alive2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * bias of the tuner, off in manual mode
 * pbias_on and nbias_on follow pbias and nbias while auto is high and turn their sources off otherwise.
@@ -62,14 +72,14 @@ xdv_ref dv_ng pbias_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.6 l=8 nf=2 ad=3.
 xdv_nd dv_ng dv_ng vss vss sky130_fd_pr__nfet_01v8 w=11 l=4 nf=2 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * reservoirs
-xres_a ra vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xres_b rb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xres_a ra vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xres_b rb vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * master gates sample the reservoirs on ph1, with C_s
-xsga_n ga ph1 ra vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsga_p ga ph1b ra vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsgb_n gb ph1 rb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsgb_p gb ph1b rb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsga_n ga ph1 ra vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsga_p ga ph1b ra vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsgb_n gb ph1 rb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsgb_p gb ph1b rb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xhold_a ga vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xhold_b gb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
@@ -121,14 +131,16 @@ xdpb_p db run dump vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd
 xdump dump vcm vss sky130_fd_pr__res_high_po w=0.69 l=20
 
 * switched capacitors, charged from the reservoirs on ph1 and emptied into the summing nodes on ph2
-xs1a_n csa ph1 ra vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xs1a_p csa ph1b ra vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xs2a_n csa ph2 suma vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xs2a_p csa ph2b suma vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xs1b_n csb ph1 rb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xs1b_p csb ph1b rb vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xs2b_n csb ph2 sumb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xs2b_p csb ph2b sumb vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* The ph2 switches are twice as wide, because the master's current still flows through them at
+* the end of the phase and leaves its drop on C_s.
+xs1a_n csa ph1 ra vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xs1a_p csa ph1b ra vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xs2a_n csa ph2 suma vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xs2a_p csa ph2b suma vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xs1b_n csb ph1 rb vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xs1b_p csb ph1b rb vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xs2b_n csb ph2 sumb vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xs2b_p csb ph2b sumb vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * C_s, units of the filter's capacitor arrays
 xcsa1 csa vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
@@ -147,20 +159,30 @@ xcsb6 csb vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
 xcsb7 csb vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
 
 * summing nodes
-xsum_a suma vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-xsum_b sumb vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+* The sawtooth that each ph2 leaves on them moves the lock by a ratio of MIM, so their size
+* centres the cutoff over the corners.
+xsum_a suma vss sky130_fd_pr__cap_mim_m3_1 w=58 l=58
+xsum_b sumb vss sky130_fd_pr__cap_mim_m3_1 w=58 l=58
 
 * loop amplifier, a Miller integrator
-* 0.5 uA a side, the LVT pair in weak inversion, for an input down to 0.55 V, with 480 um2 gates and the LVT loads at W/L = 2 to
-* keep their drains 0.8 V up at 1.62 V, for an offset sigma near 0.3 mV
+* The pair is LVT in weak inversion, for inputs down to 0.55 V, with 480 um2 gates for an offset
+* sigma near 0.3 mV. Its LVT loads run at W/L = 2, which keeps their drains 0.8 V up at 1.62 V.
 * The inputs are crossed because the output stage inverts.
 xla_a la_d la_ia la_t vss sky130_fd_pr__nfet_01v8_lvt w=60 l=8 nf=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xla_b la_x la_ib la_t vss sky130_fd_pr__nfet_01v8_lvt w=60 l=8 nf=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xla_pd la_d la_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=12 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
 xla_po la_x la_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=12 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
 xla_tail la_t la_g vss vss sky130_fd_pr__nfet_01v8 w=1.82 l=4 ad=0.53 as=0.53 pd=4.42 ps=4.42
-xla_on la_g auto nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xla_off la_g autob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* tail current from an LVT device on vc, 0.6 uA at tt, 0.5 uA at ff_cold and 1.5 uA at ss_hot
+* The tuning curve is steepest where its triode devices are just on, so a tail that grows as the
+* square of their overdrive keeps the loop gain within about 3:1 over the corners instead of 20:1.
+xsch_n sch_p vc sch_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsch_on sch_s auto vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsch_pd sch_p sch_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsch_pm la_g sch_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsch_nd la_g la_g vss vss sky130_fd_pr__nfet_01v8 w=1.82 l=4 ad=0.53 as=0.53 pd=4.42 ps=4.42
 
 * In hold the amplifier stays biased with its output branch parked on the diode, so that the
 * integrator holds and restarts without a step.
@@ -184,8 +206,8 @@ xib_rp la_ib rst_n t10 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.5
 xlo_p vint la_o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=12 nf=32 ad=111.36 as=111.36 pd=786.56 ps=786.56
 xlo_n vint nbias_on vss vss sky130_fd_pr__nfet_01v8 w=14.56 l=4 nf=4 ad=4.22 as=4.22 pd=30.28 ps=30.28
 
-* integrating capacitor, 37 pF
-xcint la_o vint sky130_fd_pr__cap_mim_m3_1 w=136 l=136
+* integrating capacitor, 24 pF
+xcint la_o vint sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 
 * reference ladder for the clamps and the preset, 1 uA: 0.5, 1.1 and 1.5 V at tt
 * The taps fall by about 14% at ss_hot, where the tuner locks near 1.1 V.
@@ -213,6 +235,8 @@ xrf vint vf vss sky130_fd_pr__res_high_po w=0.69 l=26
 xcf vf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * output stage, a transmission gate that auto opens
-xout_n vc auto vf vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xout_p vc autob vf vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Standard-threshold devices, 0.5 um long, so that their leakage cannot move a vc that the pin holds
+* on its own capacitance in manual mode.
+xout_n vc auto vf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xout_p vc autob vf vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends tuner
