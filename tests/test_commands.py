@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 
-@pytest.mark.parametrize("script", ["fullscale.py", "ugf.py"])
+@pytest.mark.parametrize("script", ["fullscale.py", "ugf.py", "tuner_model.py"])
 def test_script_exits_non_zero_without_a_netlist(script, tmp_path):
     # a command bench run outside signoff prints no figure
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
