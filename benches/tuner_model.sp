@@ -101,10 +101,16 @@ alter ega gain=1
 alter egb gain=1
 dc vvc 0.5 1.4 0.05
 let gm_large = ((i(vdb) - i(vda)) / 2 - dc1.signal_zero) / ((v(ra) - v(rb)) / 2)
+let gm_low = gm_large[0]
+let gm_high = vecmax(gm_large)
+if gm_low >= gm_target | gm_high < gm_target
+  echo "error: the master's gm runs $&gm_low to $&gm_high S from vc = 0.5 to 1.4 V, never through C_s*f_sw $&gm_target S"
+  quit 1
+end
 let coarse_vc = -1
 meas dc coarse_vc find v(vc) when gm_large=gm_target rise=1
 if coarse_vc < 0
-  echo "tuner_model: the master never reaches C_s*f_sw from vc = 0.5 to 1.4 V, run stopped"
+  echo "error: the coarse lock search failed"
   quit 1
 end
 let fine_low = coarse_vc - 0.01
@@ -125,7 +131,7 @@ let gm_large = ((i(vdb) - i(vda)) / 2 - dc3.signal_zero) / ((v(ra) - v(rb)) / 2)
 let lock_vc = -1
 meas dc lock_vc find v(vc) when gm_large=gm_target rise=1
 if lock_vc < 0
-  echo "tuner_model: no lock within 10 mV of the coarse one, run stopped"
+  echo "error: no lock within 10 mV of the coarse one"
   quit 1
 end
 alter vvc dc = $&lock_vc
