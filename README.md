@@ -299,6 +299,97 @@ copy into integrator 2 then carries a unit copy's current, and the model's rippl
 at 27 C, the noise density and each node's share of it, and the offset spread of 1,000 draws of
 the block offsets.
 
+### Tuner lock
+
+`model/tuner.py` predicts the cutoff that the automatic tuner will hold, from the sizes in the
+netlists and a few figures of transistor runs. The loop settles where each side of the master
+passes as much current as its switched capacitor, gm*dV = C_s*dV*f_sw, so the master's
+transconductance is C_s*f_sw. f_sw is the 19.2 MHz `clk` divided by clkgen's four states, 4.8 MHz.
+A unit copy is N times as wide as the master (N = 4), so integrator 2 runs at
+
+    f_u2 = N * C_s * f_sw / (2*pi*C2)
+
+and the ideal lock is the -3 dB frequency of the ideal ladder at that f_u2, with integrators 1 and
+3 in their ladder ratio (2.099 MHz at f_u2 = 1.930 MHz). Integrator 2 is the reference because
+all of its capacitance is on the chip, while integrator 1's includes the mixer. The model reads
+C_s from the MIM units on `csa` and `csb` in spice/tuner.spice, C2 from the MIM on `a2p` in
+spice/baycif.spice, and N from the widths of the master's and the unit copy's devices, which must
+all scale by the same ratio. It computes each MIM unit as the kit does, ca*(w + dw)*(l + dw), where
+dw grows each edge of the plate and so acts as the perimeter term. The bench takes ca and dw from
+the kit's cap parameter file of its corner.
+
+| cap corner | ca | dw |
+|---|---|---|
+| typical | 2.00 fF/um2 | 0.150 um |
+| high | 2.23 fF/um2 | 0.245 um |
+| low | 1.78 fF/um2 | 0.055 um |
+
+The cutoff in auto mode is the ideal lock times one factor for each error term, and each factor is
+a function of `model/tuner.py`. You give each term its input from a transistor run.
+
+| term | factor on the cutoff | input |
+|---|---|---|
+| master offset | 1 - I_os/(gm*dV) | the master's output offset current per side, positive along its signal |
+| amplifier offset | 1 - V_os/(2*dV) | the loop amplifier's differential input offset, positive when it balances with the summing node of the side above `vcm` higher |
+| charge per cycle | 1 + e | the relative error of the charge that each phase moves against C_s*dV (incomplete settling, charge injection) |
+| non-MIM share | 1 - s | the share of integrator 2's capacitance that is not MIM (gates, junctions, wiring) |
+| large signal | gm_small/gm_large | the master's small-signal gm, which the copies follow, over its gm over +-dV, which the loop locks |
+| copy ratio | (gm_copy/gm_master)/N | a unit copy's gm over the master's at the same `vc`, against the width ratio |
+| ladder | f_filter/f_ladder | the transistor filter's cutoff over the ideal ladder's at the same f_u2 |
+
+Each summing node takes half of the amplifier's offset, so 1 mV of differential offset moves the
+cutoff by 0.5% at dV = 100 mV. The first five terms are those of the plan, and the last two
+carry the cutoff from the master's lock to the filter itself.
+
+The `tuner_model` bench (`benches/tuner_model.py` and `benches/tuner_model.sp`) measures the terms
+that need transistors at one corner. It builds the master and its dV source from the tuner cell of
+the netlist, loads each reservoir with 1/(C_s*f_sw), and puts them on the filter's own bias. It
+sweeps `vc` until the master's large-signal gm rises through C_s*f_sw, and at that `vc` it reads
+the master's gm both ways, integrator 2's capacitance with and without its MIM (the integrator
+block circuit, integrator 2 held by a servo), the gm of a unit copy on integrator 2, and the
+transistor filter's cutoff. The amplifier offset and the charge per cycle belong to the tuner's
+own block bench, which is not written yet, so the bench counts them as one. The bench is not in
+signoff/baycif.toml yet, so you run it from a configuration of your own under build/:
+
+```toml
+include = "signoff/baycif.toml"
+name = "tuner_model"
+
+[[bench]]
+name = "tuner_model"
+cell = ["bias", "integrator", "replica", "copy", "halfcopy", "cmfb", "integrator1", "tuner"]
+command = "python3 benches/tuner_model.py"
+```
+
+`signoff sim build/tuner_model.toml tuner_model --corner tt --schematic` takes about 25 s on one
+thread, and `--samples 30` draws the mismatch. The table gives its figures at each corner for the
+first cut of the tuner (C_s of seven MIM units a side) on the schematics. The cutoff row comes from
+the model, the rest from the transistors, and the last column from the 30 samples at tt.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | 30 samples at tt |
+|---|---|---|---|---|---|---|
+| lock `vc` | 0.858 V | 0.894 V | no lock | 0.723 V | 0.811 V | sigma 3.7 mV |
+| dV | 119 mV | 114 mV | | 141 mV | 122 mV | sigma 1.9 mV |
+| C_s | 5.48 pF | 6.17 pF | | 4.83 pF | 4.83 pF | |
+| large signal | +3.47% | +4.76% | | +4.81% | +2.49% | sigma 0.14% |
+| non-MIM share of C2 | 24.3% | 23.1% | | 23.8% | 25.7% | sigma 0.11% |
+| copy ratio | 3.955 | 3.969 | | 3.954 | 3.947 | sigma 0.023 |
+| ladder | +2.92% | +2.51% | | +1.36% | +3.27% | sigma 0.65% |
+| master offset | 0 | 0 | | 0 | 0 | sigma 0.89% |
+| ideal lock | 3.059 MHz | 3.078 MHz | | 3.041 MHz | 3.041 MHz | |
+| cutoff in auto mode (model) | 2.439 MHz | 2.522 MHz | | 2.433 MHz | 2.359 MHz | sigma 0.93% |
+
+The non-MIM share is the largest term. It is systematic, and the size of C_s is meant to absorb
+it. With the first cut's C_s the tuner holds 2.44 MHz at tt, 16% high, and at ss_hot the master
+reaches only 28.7 uS at `vc` = 1.4 V against the 29.6 uS of C_s*f_sw, so the loop would rest on
+its upper clamp. About 4.7 pF a side would set 2.1 MHz at tt. What C_s cannot absorb is the spread
+over the corners, 2.36 MHz to 2.52 MHz (-3.3% to +3.4% about the mean of the four that lock). The
+large-signal term (2.5% to 4.8%, against the plan's 0.3%), the non-MIM share (23.1% to 25.7%) and
+the ladder term (1.4% to 3.3%) make most of it. The large-signal term falls with the square of dV,
+while the offset terms grow as dV falls. In mismatch, the master's offset dominates. The copy
+ratio and the ladder term are read on different instances of the copies, so their mismatch
+cancels in the product.
+
 ## Datasheet
 
 [doc/datasheet.rst](doc/datasheet.rst) is the user guide of the IP. It gives the pins, the source
@@ -348,7 +439,7 @@ its last run on a clean clone, with an empty HOME.
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit for each block, and the top level |
-| model/ | the Python ladder model (`ladder.py`) and its fit to block runs (`blocks.py`) |
+| model/ | the Python ladder model (`ladder.py`), its fit to block runs (`blocks.py`) and the tuner's lock and error terms (`tuner.py`) |
 | layout/ | the gdstk script of integrator 1 (`integrator1.py`), its capacitor array (`mim.py`), the kit's layers and shapes (`kit.py`) and the layout plot (`plot.py`) |
 | benches/ | ngspice testbenches, their shared surroundings, the shared tuning search (`tune.ctl`) and loop breaking (`loops.ctl`), the integrator block circuit, the model bench and its probed ladder, the datasheet's curve benches, and the post scripts with their measurement code (`measure.py`) |
 | signoff/ | the sign-off configurations of the filter and of the drawn integrator 1, the locked limits and the open items |
