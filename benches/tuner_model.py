@@ -274,9 +274,9 @@ def report(directory, lock, sizes):
     filter_hz = filter_cutoff(directory)
     print(f"tuner_model: C_s {switched * 1e12:.5g} pF, master at 1/{ratio:g} of the unit copy, "
           f"integrator 2's MIM {mim_2 * 1e12:.5g} pF per side", flush=True)
-    print(f"tuner_model: lock at vc {lock:.4f} V, dV {master['dv'] * 1e3:.4g} mV, master gm {master['gm_small'] * 1e6:.5g} uS "
-          f"small-signal and {master['gm_large'] * 1e6:.5g} uS over +-dV, C_s*f_sw {switched * tuner.SWITCH_HZ * 1e6:.5g} uS",
-          flush=True)
+    print(f"tuner_model: lock at vc {lock:.4f} V, dV {master['dv'] * 1e3:.4g} mV, master gm "
+          f"{master['gm_small'] * 1e6:.5g} uS small-signal and {master['gm_large'] * 1e6:.5g} uS over +-dV, "
+          f"C_s*f_sw {switched * tuner.SWITCH_HZ * 1e6:.5g} uS", flush=True)
     print(f"tuner_model: integrator 2, {total * 1e12:.5g} pF per side with its MIM, {bare * 1e12:.5g} pF without, "
           f"unit copy {gm_copy * 1e6:.5g} uS, {measured_ratio:.4f} times the master, f_u2 {unity_2 / 1e6:.5g} MHz",
           flush=True)

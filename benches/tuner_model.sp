@@ -104,7 +104,7 @@ let gm_large = ((i(vdb) - i(vda)) / 2 - dc1.signal_zero) / ((v(ra) - v(rb)) / 2)
 let gm_low = gm_large[0]
 let gm_high = vecmax(gm_large)
 if gm_low >= gm_target | gm_high < gm_target
-  echo "error: the master's gm runs $&gm_low to $&gm_high S from vc = 0.5 to 1.4 V, never through C_s*f_sw $&gm_target S"
+  echo "error: the master's gm runs $&gm_low to $&gm_high S over vc = 0.5 to 1.4 V, never C_s*f_sw $&gm_target S"
   quit 1
 end
 let coarse_vc = -1
