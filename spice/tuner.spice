@@ -161,8 +161,8 @@ xcsb7 csb vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
 * summing nodes
 * The sawtooth that each ph2 leaves on them moves the lock by a ratio of MIM, so their size
 * centres the cutoff over the corners.
-xsum_a suma vss sky130_fd_pr__cap_mim_m3_1 w=58 l=58
-xsum_b sumb vss sky130_fd_pr__cap_mim_m3_1 w=58 l=58
+xsum_a suma vss sky130_fd_pr__cap_mim_m3_1 w=57.4 l=57.4
+xsum_b sumb vss sky130_fd_pr__cap_mim_m3_1 w=57.4 l=57.4
 
 * loop amplifier, a Miller integrator
 * The pair is LVT in weak inversion, for inputs down to 0.55 V, with 480 um2 gates for an offset
@@ -206,8 +206,8 @@ xib_rp la_ib rst_n t10 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.5
 xlo_p vint la_o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=12 nf=32 ad=111.36 as=111.36 pd=786.56 ps=786.56
 xlo_n vint nbias_on vss vss sky130_fd_pr__nfet_01v8 w=14.56 l=4 nf=4 ad=4.22 as=4.22 pd=30.28 ps=30.28
 
-* integrating capacitor, 24 pF
-xcint la_o vint sky130_fd_pr__cap_mim_m3_1 w=110 l=110
+* integrating capacitor, 37 pF
+xcint la_o vint sky130_fd_pr__cap_mim_m3_1 w=137 l=137
 
 * reference ladder for the clamps and the preset, 1 uA: 0.5, 1.1 and 1.5 V at tt
 * The taps fall by about 14% at ss_hot, where the tuner locks near 1.1 V.
