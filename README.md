@@ -139,7 +139,8 @@ move by about 4% over the corners.
 | second replica of integrator 2 | spice/replica.spice | vdd vss vc xp xn cp | 22 uA |
 | CMFB | spice/cmfb.spice | vdd vss xp xn vcm cmc nbias pbias | 21 uA |
 | integrator 1, drawn: core, CMFB, own copy, half copy, capacitors | spice/integrator1.spice | vdd vss vc xp xn gp gn cmo cmi lp ln hp hn vcm nbias pbias | 161 uA |
-| top, with the 21 uA output divider | spice/baycif.spice | vdd vss inp inn outp outn vc | 706 uA |
+| tuner, a first cut, off in manual mode | spice/tuner.spice | vdd vss vcm nbias pbias ph1 ph2 hold rst_n auto vc | 0.03 uA in manual mode |
+| top, with the 21 uA output divider | spice/baycif.spice | vdd vss inp inn outp outn vc auto rst_n ph1 ph2 hold | 706 uA |
 
 The top level `baycif` joins the loops of `baycif_loops`, which brings the core loops (the
 integrating nodes to `gkp/gkn`) and the CMFB wires (`mko` to `mki`) out to ports for the loop
@@ -154,7 +155,15 @@ the `startup` run.
 | vss | supply | ground |
 | inp, inn | input | differential current from the mixer into integrator 1's integrating nodes, near 0.85 V, 20 uA peak full scale |
 | outp, outn | output | differential voltage into the ADC, 6 kOhm DC transimpedance (5.3 kOhm to 7.0 kOhm over the corners), common mode near vdd/2 |
-| vc | input | control voltage, 0.5 V to 1.4 V, a higher `vc` gives a higher cutoff |
+| vc | input, or output with `auto` at 1 | with `auto` at 0, the control voltage, 0.5 V to 1.4 V, a higher `vc` gives a higher cutoff; with `auto` at 1, the tuner drives `vc` and the pin only shows it: load it with at most 10 pF and drive it with nothing |
+| auto | input | 1: the tuner drives `vc`; 0: the `vc` pin drives `vc` as before (manual mode) |
+| rst_n | input | the tuner's reset, active low: presets `vc` to about 1.0 V |
+| ph1, ph2 | input | the tuner's two non-overlapping phases at 4.8 MHz, from 19.2 MHz divided by four |
+| hold | input | high: the tuner keeps `vc` at its value |
+
+In manual mode (`auto` and both phases at 0 V, `rst_n` and `hold` at vdd) the tuner is off and the
+`vc` pin sets `vc`. Every testbench runs the filter so, with the pins tied in
+benches/surroundings.spice.
 
 The inputs are integrating nodes, so the mixer's output resistance and capacitance count in
 integrator 1. The filter is designed for a current output of at least 400 kOhm differential, with
@@ -322,8 +331,9 @@ last line read SIGNOFF OPEN. The file also holds the project's own open items, w
 before the run.
 
 The IP has no logic yet, so it has no logic testbench and no OpenROAD flow. The automatic tuner
-and its logic (clkgen) are the next blocks of the plan, and `signoff/pending` lists them as not
-built.
+stands in the top level as a first cut (spice/tuner.spice), and every testbench runs it in manual
+mode, where it is off. Its rows and its logic (clkgen) are the next steps of the plan, and
+`signoff/pending` lists them as not built.
 
 | command | what it does |
 |---|---|
