@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+import model_circuit
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
@@ -71,3 +73,41 @@ def test_search_fails_without_a_minus_3_db_point(tmp_path):
     code, figures = run_tune_case(tmp_path, 1.0, report_end=True)
     assert code != 0
     assert "vc_v" not in figures
+
+
+# The tuner's pins in manual mode: the tuner is off and the vc pin sets vc.
+MANUAL_MODE = {"auto": "0", "ph1": "0", "ph2": "0", "rst_n": "vdd", "hold": "vdd"}
+
+
+def test_surroundings_tie_the_tuner_pins_in_manual_mode():
+    ties = {}
+    for line in model_circuit.joined_lines((ROOT / "benches" / "surroundings.spice").read_text()):
+        words = line.lower().split()
+        if words[0].startswith("v"):
+            ties[words[1]] = (words[2], words[3:])
+    for pin, level in MANUAL_MODE.items():
+        assert pin in ties, f"no source ties {pin}"
+        assert ties[pin][0] == level, f"{pin} is tied to {ties[pin][0]}, not {level}"
+        assert ties[pin][1] in (["dc", "0"], ["0"]), f"{pin} is tied through {' '.join(ties[pin][1])}, not 0 V"
+
+
+def test_every_bench_gives_the_filter_its_tuner_pins():
+    """Each instance of the filter in a bench has every port, with the tuner's pins on the tied nets."""
+    cells = model_circuit.subcircuits((ROOT / "spice" / "baycif.spice").read_text())
+    ports = {name: cells[name][0] for name in ("baycif", "baycif_loops")}
+    found = []
+    for path in sorted((ROOT / "benches").glob("*.sp*")):
+        text = path.read_text()
+        for line in model_circuit.joined_lines(text):
+            words = [word for word in line.lower().split() if "=" not in word]
+            if words[0][0] != "x" or words[-1] not in ports:
+                continue
+            found.append(path.name)
+            nodes, cell_ports = words[1:-1], ports[words[-1]]
+            assert len(nodes) == len(cell_ports), \
+                f"{path.name}: {words[0]} gives {len(nodes)} of {len(cell_ports)} ports"
+            for pin in MANUAL_MODE:
+                assert nodes[cell_ports.index(pin)] == pin, f"{path.name}: {words[0]} has {pin} elsewhere"
+            assert "$ROOT/benches/surroundings.spice" in text, f"{path.name} does not include the surroundings"
+    print(f"filter instances in {', '.join(found)}")
+    assert len(found) >= 13

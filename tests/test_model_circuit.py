@@ -89,6 +89,17 @@ def test_every_element_of_the_loops_is_written_once():
     assert lines["xint2"][0][:8] == ["xint2", "vdd", "0", "vc", "a2p", "a2n", "a2p", "a2n"]
 
 
+def test_tuner_pins_keep_their_names():
+    """The loops are written at the top of the model deck, so the tuner reaches the nets that
+    benches/surroundings.spice ties in manual mode."""
+    text, _ = write(FILTER.read_text())
+    tuners = [words for group in elements(text).values() for words in group if words[-1] == "tuner"]
+    assert len(tuners) == 1
+    print(" ".join(tuners[0]))
+    assert {"auto", "rst_n", "ph1", "ph2", "hold"} <= set(tuners[0])
+    assert "$ROOT/benches/surroundings.spice" in (ROOT / "benches" / "model.sp").read_text()
+
+
 def test_bench_writes_the_circuit_and_its_vectors(tmp_path):
     copies = model_bench.write_circuit(str(tmp_path), SPICE)
     text, expected = write(FILTER.read_text())
