@@ -5,6 +5,7 @@ Baycif model testbench
 .include $SIGNOFF_NETLIST
 .include $SIGNOFF_DIR/model_circuit.spice
 .include $ROOT/benches/surroundings.spice
+.include $ROOT/benches/manual_mode.spice
 
 * supply and control voltage
 vsupply supply 0 dc {vdd}

@@ -148,12 +148,12 @@ def switched_capacitors(lines):
     return devices
 
 
-def lock_resistor(loop_out, nominal, target, span=2.0, steps=30):
+def lock_resistor(loop_out, nominal, target, span=2.0, steps=40, band=0.05):
     """Resistor in place of the switched capacitor that balances the loop amplifier with vc held.
 
     The amplifier integrates, so its output swings from rail to rail across the balance; it falls
     as the resistor rises, and the search halves a span of nominal/span to nominal*span in log steps
-    until the output sits within 0.2 V of the target.
+    until the output sits within the band of the target, away from the clamps.
     """
     low, high = np.log(nominal / span), np.log(nominal * span)
     out_low, out_high = loop_out(np.exp(low)), loop_out(np.exp(high))
@@ -163,13 +163,19 @@ def lock_resistor(loop_out, nominal, target, span=2.0, steps=30):
     for _ in range(steps):
         middle = (low + high) / 2
         out = loop_out(np.exp(middle))
-        if abs(out - target) < 0.2:
+        if abs(out - target) < band:
             return np.exp(middle)
         if out > target:
             low = middle
         else:
             high = middle
-    raise measure.MeasureError(f"no resistor balances the loop amplifier within 0.2 V after {steps} halvings")
+    raise measure.MeasureError(f"no resistor balances the loop amplifier within {band} V after {steps} halvings")
+
+
+def closed_loop_noise_rms(freq, loop, noise_freq, density, low, high):
+    """RMS vc noise with the loop closed, over the band."""
+    noise_freq = measure.increasing_scale(np.real(noise_freq), "noise")
+    return measure.integrated_rms(noise_freq, closed_loop_density(freq, loop, noise_freq, density), low, high)
 
 
 def closed_loop_density(freq, loop, noise_freq, density):

@@ -6,6 +6,7 @@ Baycif tuner testbench, the filter at the tuner's vc
 .include $SIGNOFF_DIR/tuner_vc.spice
 .include $ROOT/spice/baycif.spice
 .include $ROOT/benches/surroundings.spice
+.include $ROOT/benches/manual_mode.spice
 
 * supply and control voltage, manual mode
 vsupply supply 0 dc {vdd}
@@ -14,7 +15,7 @@ vvc vcset 0 dc {vc_set} ac 0
 * mixer
 imix inn inp dc 0 ac 1
 
-xfilter vdd 0 inp inn outp outn vc 0 vdd 0 0 vdd baycif
+xfilter vdd 0 inp inn outp outn vc auto rst_n ph1 ph2 hold baycif
 
 .control
 set num_threads=1

@@ -9,6 +9,7 @@ Baycif tuner model testbench at the lock
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/baycif.spice
 .include $ROOT/benches/surroundings.spice
+.include $ROOT/benches/manual_mode.spice
 .include $ROOT/benches/integrator_blocks.spice
 .include $SIGNOFF_DIR/integrator_blocks_bare.spice
 .include $SIGNOFF_DIR/tuner_master.spice
@@ -20,7 +21,7 @@ vvc vcset 0 dc 1.0
 
 * filter and mixer
 imix inn inp dc 0 ac 1
-xfilter vdd 0 inp inn outp outn vc baycif
+xfilter vdd 0 inp inn outp outn vc auto rst_n ph1 ph2 hold baycif
 
 * dV source on the filter's bias, each reservoir loaded by its switched capacitor
 xdv vdd 0 xfilter.xloops.vcm xfilter.xloops.pbias xfilter.xloops.nbias ra rb tuner_dv

@@ -12,9 +12,6 @@ xloops vdd vss inp inn outp outn vc auto rst_n ph1 ph2 hold
 * bias
 xbias vdd vss vc nbias pbias vcm bias
 
-* tuner
-xtune vdd vss vcm nbias pbias ph1 ph2 hold rst_n auto vc tuner
-
 * integrator 1, drawn
 * Its own loss copy is closed onto its nodes here, so that a testbench can open it.
 xint1 vdd vss vc inp inn g1p g1n m1o m1i inp inn a2n a2p vcm nbias pbias integrator1
@@ -60,4 +57,7 @@ cwc2 cp2 vss 20f
 cwc3 cp3 vss 20f
 cwop outp vss 20f
 cwon outn vss 20f
+
+* tuner, last, so that the mismatch draws of the blocks above stay as they were
+xtune vdd vss vcm nbias pbias ph1 ph2 hold rst_n auto vc tuner
 .ends baycif_loops

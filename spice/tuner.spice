@@ -63,8 +63,13 @@ xnon_off nbias_on autob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as
 * dV source, 6 uA through 2 x 40 kOhm centred on vcm
 * The switched capacitors load each end with about 40 kOhm, so dV settles near 0.13 V.
 xdv_src ra pbias_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.6 l=8 nf=2 ad=3.94 as=3.94 pd=28.38 ps=28.38
-xdv_ra ra vcm vss sky130_fd_pr__res_high_po w=0.69 l=86
-xdv_rb vcm rb vss sky130_fd_pr__res_high_po w=0.69 l=86
+xdv_ra ra vcm_tuner vss sky130_fd_pr__res_high_po w=0.69 l=86
+xdv_rb vcm_tuner rb vss sky130_fd_pr__res_high_po w=0.69 l=86
+
+* vcm reaches the tuner only in auto mode, so that its reservoirs do not load the filter's common
+* mode in manual mode
+xvcm_n vcm_tuner auto vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvcm_p vcm_tuner autob vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdv_snk rb dv_ng vss vss sky130_fd_pr__nfet_01v8 w=11 l=4 nf=2 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * sink set by a copy of the source, so that no net current flows into vcm
@@ -128,7 +133,7 @@ xdpa_n da runb dump vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 p
 xdpa_p da run dump vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdpb_n db runb dump vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdpb_p db run dump vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdump dump vcm vss sky130_fd_pr__res_high_po w=0.69 l=20
+xdump dump vcm_tuner vss sky130_fd_pr__res_high_po w=0.69 l=20
 
 * switched capacitors, charged from the reservoirs on ph1 and emptied into the summing nodes on ph2
 * The ph2 switches are twice as wide, because the master's current still flows through them at
