@@ -136,15 +136,15 @@ xdpb_p db run dump vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd
 xdump dump vcm_tuner vss sky130_fd_pr__res_high_po w=0.69 l=20
 
 * switched capacitors, charged from the reservoirs on ph1 and emptied into the summing nodes on ph2
-* The ph2 switches are twice as wide, because the master's current still flows through them at
-* the end of the phase and leaves its drop on C_s.
+* The ph2 switches are wider, because the master's current still flows through them at the end of
+* the phase and leaves its drop on C_s.
 xs1a_n csa ph1 ra vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xs1a_p csa ph1b ra vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xs2a_n csa ph2 suma vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xs2a_n csa ph2 suma vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 ad=27.84 as=27.84 pd=192.58 ps=192.58
 xs2a_p csa ph2b suma vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 ad=27.84 as=27.84 pd=192.58 ps=192.58
 xs1b_n csb ph1 rb vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xs1b_p csb ph1b rb vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xs2b_n csb ph2 sumb vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xs2b_n csb ph2 sumb vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 ad=27.84 as=27.84 pd=192.58 ps=192.58
 xs2b_p csb ph2b sumb vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * C_s, units of the filter's capacitor arrays
