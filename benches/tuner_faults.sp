@@ -21,6 +21,9 @@ Baycif tuner faults of use bench
 vsupply supply 0 dc {vdd}
 
 * The vc pin is left open, as a user leaves it in auto mode, and only its load is connected.
+* The manual source stays behind an open switch until the AC runs.
+vvc vcdrive 0 dc 1.0
+rvcswitch vcdrive vcset 1e12
 cvc vc 0 10p
 
 * mode and reset
@@ -56,10 +59,10 @@ xfilter vdd 0 inp inn outp outn vc auto rst_n ph1 ph2 hold baycif
 
 .control
 set num_threads=1
-save v(vc) v(supply) v(auto) v(rst_n) v(clock_enable)
+save v(vc) v(supply) v(auto) v(rst_n) v(clock_enable) v(outp) v(outn)
 
-* At tt 1% of vc moves the cutoff by 1.8% (f3db_vc_slope of the autotune bench at vc = 0.768 V), so a
-* figure here holds the cutoff to about twice its value, and to more where the tuning curve is steeper.
+* The hold figures are read on vc. The recovery figures are read on the cutoff, through the slope of
+* the tuning curve at the settled vc, because 1% of vc moves the cutoff by 1.8% at tt and 4.1% at ff_cold.
 
 * Keep the figures in the const plot, which every later analysis can read.
 setplot const
@@ -69,12 +72,15 @@ let fault_end = vector(3)
 let window_stop = vector(3)
 let hold_pct = vector(3)
 let recover_us = vector(3)
+let final_vc = vector(3)
 let vc_settled = 0
+let f3db_vc_slope = 0
 
 * faults in turn: phases stopped, auto off and on, reset
 * The maximum step is one phase, and the edges set their own breakpoints.
 echo "tuner_faults: running 524 us in auto mode with the phases stopped, auto off and on, and a reset"
 tran 10n 524.1u 0 52n
+set fault_plot = $curplot
 let run_end = time[length(time) - 1]
 
 * Read each fault from the waves that made it, so the windows follow the sources.
@@ -135,17 +141,62 @@ while fault_index < fault_count
   let window_from = window_stop[fault_index] - 10e-6
   let window_to = window_stop[fault_index]
   .include $ROOT/benches/window.ctl
-  let final = window_avg
+  let final_vc[fault_index] = window_avg
+  echo "tuner_faults: fault $&fault_index from vc $&before V, final vc $&window_avg V"
+  let fault_index = fault_index + 1
+end
 
-  * recovery to 1% of the final vc after the fault ends
+* manual mode at the settled vc
+alter vauto dc = 0
+alter rvcswitch = 1m
+
+* cutoff at the settled vc and at 1% either side
+setplot const
+let probe_scale = vector(3)
+let probe_scale[0] = 1
+let probe_scale[1] = 0.99
+let probe_scale[2] = 1.01
+let probe_f3db = vector(3)
+let probe_index = 0
+while probe_index < 3
+  setplot const
+  let probe_vc = const.vc_settled * probe_scale[probe_index]
+  alter vvc dc = probe_vc
+  ac dec 100 1k 100meg
+  let probe_gain = db(v(outp) - v(outn))
+  let probe_drop = probe_gain - probe_gain[0] + 3
+  let probe_meas = -1
+  meas ac probe_meas when probe_drop=0 fall=1 > /dev/null
+
+  * A failed meas keeps the value it had, so test for the sentinel and stop.
+  if probe_meas <= 0
+    echo "tuner_faults: no -3 dB point between 1 kHz and 100 MHz at vc $&probe_vc V, run stopped"
+    quit 1
+  end
+  let probe_f3db[probe_index] = probe_meas
+  echo "tuner_faults: vc $&probe_vc V, -3 dB at $&probe_meas Hz"
+  let probe_index = probe_index + 1
+end
+
+* cutoff per vc, in percent of each, from the two probes 1% either side
+setplot const
+let const.f3db_vc_slope = ln(probe_f3db[2] / probe_f3db[1]) / ln(1.01 / 0.99)
+if const.f3db_vc_slope <= 0
+  echo "tuner_faults: the cutoff does not rise with vc at the settled vc, run stopped"
+  quit 1
+end
+
+* recovery of the cutoff to 1% of its final value, read on vc through the slope
+setplot $fault_plot
+let fault_index = 0
+while fault_index < fault_count
   let settle_wave = v(vc)
   let settle_from = fault_end[fault_index]
   let settle_to = window_stop[fault_index]
-  let settle_final = final
-  let settle_band = 0.01
+  let settle_final = final_vc[fault_index]
+  let settle_band = 0.01 / const.f3db_vc_slope
   .include $ROOT/benches/settle.ctl
   let recover_us[fault_index] = settle_time * 1e6
-  echo "tuner_faults: fault $&fault_index from vc $&before V, final vc $&final V"
   let fault_index = fault_index + 1
 end
 
@@ -164,6 +215,7 @@ echo "auto_hold_pct = $&auto_hold_pct"
 echo "auto_recover_us = $&auto_recover_us"
 echo "reset_hold_pct = $&reset_hold_pct"
 echo "reset_recover_us = $&reset_recover_us"
+echo "f3db_vc_slope = $&f3db_vc_slope"
 .endc
 
 .end
