@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import corner_runs  # noqa: E402
 import crossings  # noqa: E402
+from corner_runs import Run, RunError  # noqa: E402
 
 CASE = "tests/cases/shared_figure.toml"
 
@@ -51,3 +52,27 @@ def test_a_missing_include_fails(tmp_path):
     config.write_text('include = "tests/cases/no_such_file.toml"\n')
     with pytest.raises(corner_runs.RunError):
         corner_runs.load_rows(config)
+
+
+# runs with a parameter set by --at
+
+def write_values(out):
+    (out / "spec").mkdir(parents=True)
+    (out / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+
+
+def test_figure_line_of_a_run_with_a_parameter(tmp_path):
+    write_values(tmp_path)
+    text = ("manual_cutoff tt_hot manual_vc=0.7681: vc_v=0.7681, f3db_mhz=1.8123\n"
+            "Not a sign-off. Schematic of bias, tuner and 5 more; runs in build/drift/spec\n")
+    run = Run("manual_cutoff", "tt_hot", at="manual_vc=0.7681")
+    corner_runs.parse_run(run, text, tmp_path)
+    assert run.figures == {"vc_v": "0.7681", "f3db_mhz": "1.8123"}
+    assert run.netlist == "schematic"
+
+
+def test_figure_line_of_another_parameter_value_is_not_taken(tmp_path):
+    write_values(tmp_path)
+    text = "manual_cutoff tt_hot manual_vc=0.8: vc_v=0.8, f3db_mhz=1.9\n"
+    with pytest.raises(RunError, match="no figure line"):
+        corner_runs.parse_run(Run("manual_cutoff", "tt_hot", at="manual_vc=0.7681"), text, tmp_path)

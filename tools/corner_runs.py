@@ -20,6 +20,7 @@ class RunError(Exception):
 class Run:
     bench: str
     corner: str
+    at: str = ""
     figures: dict = field(default_factory=dict)
     rows: dict = field(default_factory=dict)
     missed: set = field(default_factory=set)
@@ -63,7 +64,8 @@ def limit_text(rows):
 def parse_run(run, text, out):
     """Figures, rows and netlist of one finished run, or its failure."""
     run.output = text
-    figure_line = re.compile(rf"^{re.escape(run.bench)} {re.escape(run.corner)}( mismatch)?: (.*)$", re.M)
+    at = re.escape(f" {run.at}") if run.at else ""
+    figure_line = re.compile(rf"^{re.escape(run.bench)} {re.escape(run.corner)}( mismatch)?{at}: (.*)$", re.M)
     lines = figure_line.findall(text)
     if not lines:
         last = [line.strip() for line in text.splitlines() if line.strip()]
@@ -95,13 +97,15 @@ def parse_run(run, text, out):
     run.netlist = netlists.pop()
 
 
-def simulate(config, bench, corner, out_root, signoff="signoff", samples=None, cores=1):
-    """Run signoff sim for one bench at one corner and parse what it printed."""
-    run = Run(bench, corner)
+def simulate(config, bench, corner, out_root, signoff="signoff", samples=None, cores=1, at=""):
+    """Run signoff sim for one bench at one corner, with at as NAME=VALUE, and parse what it printed."""
+    run = Run(bench, corner, at=at)
     out = ROOT / out_root / f"{bench}.{corner}"
     command = [signoff, "sim", config, bench, "--corner", corner, "-j", str(cores), "--out", str(out)]
     if samples:
         command += ["--samples", str(samples)]
+    if at:
+        command += ["--at", at]
     print(f"start: {' '.join(command[1:])}", flush=True)
     start = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
