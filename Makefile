@@ -7,7 +7,7 @@ SIM_RUN := build/signoff/baycif.sim.tune/spec/tune/tt
 
 include mk/gmid.mk
 
-.PHONY: all sim layout layout-plot test pytest signoff crossings offset-corners records datasheet clean
+.PHONY: all sim layout layout-plot test pytest signoff crossings offset-corners records drift datasheet clean
 
 all: gmid sim
 
@@ -47,6 +47,10 @@ offset-corners: layout
 # the model over vc, its noise and its offset spread, outside CI
 records: layout
 	$(PYTHON) tools/records.py --signoff $(SIGNOFF)
+
+# cutoff over temperature in auto mode and at a fixed vc, outside CI
+drift: layout
+	$(PYTHON) tools/drift.py --signoff $(SIGNOFF)
 
 # datasheet tables and curves, outside CI
 datasheet: layout
