@@ -17,7 +17,7 @@ MeasureError = measure.MeasureError
 SIGNAL = 0.12
 SPUR_FREQ = {"spur_fsw_dbc": 4.8e6, "spur_low_dbc": 4.3e6, "spur_high_dbc": 5.3e6}
 
-# Linear interpolation between steps of up to 2 ns leaves the 500 kHz tone near -100 dBc at the spurs.
+# Linear interpolation between steps of up to 2 ns leaves the 500 kHz tone below -100 dBc at the spurs.
 TOLERANCE_DB = 0.1
 
 
