@@ -2,6 +2,7 @@ Baycif cutoff in manual mode at a set vc
 
 .include $ROOT/spice/baycif.spice
 .include $ROOT/benches/surroundings.spice
+.include $ROOT/benches/manual_mode.spice
 
 * vc from the parameter manual_vc, which the run must set
 .csparam manual_vc = {manual_vc}
@@ -9,13 +10,6 @@ Baycif cutoff in manual mode at a set vc
 * supply and control voltage
 vsupply supply 0 dc {vdd}
 vvc vcset 0 dc {manual_vc}
-
-* manual mode, as the logic leaves it: reset released, hold high, phases stopped
-vauto auto 0 dc 0
-vrst rst_n 0 dc {vdd}
-vhold hold 0 dc {vdd}
-vph1 ph1 0 dc 0
-vph2 ph2 0 dc 0
 
 * mixer
 imix inn inp dc 0 ac 1
