@@ -60,9 +60,23 @@ xnon_t nbias_on auto nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 xnon_p nbias_on autob nbias vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnon_off nbias_on autob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* dV source, 6 uA through 2 x 40 kOhm centred on vcm
-* The switched capacitors load each end with about 40 kOhm, so dV settles near 0.13 V.
-xdv_src ra pbias_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.6 l=8 nf=2 ad=3.94 as=3.94 pd=28.38 ps=28.38
+* PTAT core for dV, 1 uA at 27 C, a weak-inversion 1:8 pair over 72 kOhm
+* dV is then PTAT and free of the resistor corner. The master's large-signal gm falls short of its
+* small-signal gm by a share that grows as (dV/Ut)^2, the largest error that moves with
+* temperature, so a PTAT dV holds that share, and the cutoff, over temperature.
+xpt_n1 pt_a pt_a vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpt_n2 pt_b pt_a pt_r vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+xpt_r pt_r vss vss sky130_fd_pr__res_high_po w=0.35 l=79
+xpt_p1 pt_a pt_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpt_p2 pt_b pt_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpt_off pt_b auto vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* The leakage of an off device keeps the core out of its state without current.
+xpt_start pt_a vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* dV source, 5 uA through 2 x 40 kOhm centred on vcm
+* The switched capacitors load each end with about 40 kOhm, so dV settles near 0.12 V at 27 C.
+xdv_src ra pt_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdv_ra ra vcm_tuner vss sky130_fd_pr__res_high_po w=0.69 l=86
 xdv_rb vcm_tuner rb vss sky130_fd_pr__res_high_po w=0.69 l=86
 
@@ -73,7 +87,7 @@ xvcm_p vcm_tuner autob vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as
 xdv_snk rb dv_ng vss vss sky130_fd_pr__nfet_01v8 w=11 l=4 nf=2 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * sink set by a copy of the source, so that no net current flows into vcm
-xdv_ref dv_ng pbias_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.6 l=8 nf=2 ad=3.94 as=3.94 pd=28.38 ps=28.38
+xdv_ref dv_ng pt_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdv_nd dv_ng dv_ng vss vss sky130_fd_pr__nfet_01v8 w=11 l=4 nf=2 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * reservoirs
