@@ -7,7 +7,7 @@ SIM_RUN := build/signoff/baycif.sim.tune/spec/tune/tt
 
 include mk/gmid.mk
 
-.PHONY: all sim layout layout-plot test pytest signoff crossings offset-corners records drift datasheet clean
+.PHONY: all sim layout layout-plot test pytest signoff crossings offset-corners records drift autotune-plot datasheet clean
 
 all: gmid sim
 
@@ -51,6 +51,10 @@ records: layout
 # cutoff over temperature in auto mode and at a fixed vc, outside CI
 drift: layout
 	$(PYTHON) tools/drift.py --signoff $(SIGNOFF)
+
+# settling of vc in auto mode, from the last sign-off run
+autotune-plot:
+	$(PYTHON) tools/autotune_plot.py
 
 # datasheet tables and curves, outside CI
 datasheet: layout

@@ -56,6 +56,13 @@ let tuner_current_ua = 0
 echo "autotune: running $&run_time s in auto mode from reset"
 tran 10n $&run_time 0 52n
 set auto_plot = $curplot
+
+* vc on the 10 ns grid of the run, for the datasheet's plot
+linearize v(vc)
+set wr_singlescale
+set wr_vecnames
+wrdata autotune_vc.txt v(vc)
+setplot $auto_plot
 let run_end = time[length(time) - 1]
 
 * end of reset, read from its drive

@@ -324,6 +324,102 @@ conductance. ff_cold's tuned ``vc`` fell, which is the wrong way for all three r
 The design keeps the triode devices at 2.2 times the width and L = 8 um, which misses these rows
 only at ff_cold and in the slope. They stay in ``signoff/pending`` with their figures.
 
+Tuner: loop amplifier starved at ss_cold
+----------------------------------------
+
+The first cut of the tuner integrated on a grounded capacitor with a one-stage amplifier whose
+mirror was a regular-threshold PMOS at W/L = 0.2. At 1 uA that mirror needs about 1.4 V of
+source-gate voltage, so the pair's drains sat near its sources and the amplifier's sign was lost
+once ``vcm`` rose. At ss_cold ``vc`` ran to the lower clamp (0.545 V) and stayed there, and tt
+showed a limit cycle (``tblock`` scratch bench, tuner, bias and a lumped load). The amplifier is
+now a Miller integrator with LVT loads at W/L = 2, an LVT pair for inputs down to 0.55 V, and an
+output stage at the mirror's current density.
+
+Tuner: preset lost against the output stage
+-------------------------------------------
+
+The preset first joined ``vint`` to the 1.0 V tap of the 1 uA ladder. The output stage's own
+imbalance is several microamperes, so in reset it pulled ``vint``, and the ladder with it, to
+0.09 V, and the loop woke at the lower clamp and wound up for 50 us at ss_hot (``tblock``
+scratch bench). In reset the amplifier now follows the 1.0 V tap with ``vint`` as its feedback,
+which presets ``vint`` and leaves the integrator at its balance.
+
+Tuner: integrator that listened only during ph2
+-----------------------------------------------
+
+To hold ``vc`` when the clock stops, the integrator was connected only while ph2 closes C_s on
+the summing nodes. The lock moved by -9% at ff_cold to -26% at ss_hot (``tuner`` bench), because
+the mirror of the amplifier, with 4.6 pF on its gate, averages the whole cycle while the other
+side of the pair sees only the window. The integrator listens all the time again, and the
+missing-clock detectors hold it instead.
+
+Tuner: loop gain spread of 20:1
+-------------------------------
+
+The tuning curve is six times steeper at ff_cold than at ss_hot at the tuned ``vc``, and the
+amplifier's transconductance and dV add a further factor of 1.9. With a fixed tail, the margin
+at ff_cold was 28 deg (an estimate from the opened loop) while ss_hot still crept after 150 us
+(``tuner`` bench). The tail now comes from an LVT device on ``vc``, whose current grows as the
+square of the overdrive of the triode devices that make the curve steep. The crossover then
+spans 7 kHz (ss_hot) to 37 kHz (ff_cold), with 57 deg of margin at ff_cold.
+
+Tuner: missing clock seen between pulses
+----------------------------------------
+
+With two detectors of 0.26 us nominal, ff_cold's cutoff rose by 14%, because the faster
+capacitor charge tripped a detector in the 156 ns between pulses of one phase, which stopped the
+loop for part of every cycle (``tuner`` bench). Each detector now takes about 0.4 us, and
+ff_cold's cutoff read +0.07% again.
+
+Tuner: cutoff drift over temperature
+------------------------------------
+
+In auto mode the cutoff at tt read +2.68% at -20 C, +1.18% at 27 C and -0.13% at 85 C, a spread
+of 2.82% against 1.5% (``make drift``, with dV from the bias current through res_high_po). The
+master's large-signal gm over +-dV falls short of its small-signal gm, which the copies follow,
+by 4.8% at ff_cold and 2.5% at ff_hot (``tuner_model`` bench), a share that grows as
+(dV/Ut)^2. dV now comes from a PTAT core, a weak-inversion pair of 1:8 over a res_high_po
+resistor, into the same resistor type, so dV is PTAT and free of the resistor corner. The
+tuner's block then reads +0.19%, +0.03% and -0.10% at -20 C, 27 C and 85 C (``tuner`` bench with
+mk/drift.toml).
+
+Tuner: vc moved by the output stage in manual mode
+--------------------------------------------------
+
+With LVT devices in the output transmission gate, switching ``auto`` to 0 with the ``vc`` pin
+left open moved ``vc`` by 0.87% in 20 us at tt (``tuner_faults``), because the collapsed ripple
+filter leaked into ``vc`` through the open gate. The gate is now of standard-threshold devices
+0.5 um long.
+
+Tuner: load on vcm in manual mode
+---------------------------------
+
+With the tuner in the top level and off, the CMFB margins and the common-mode settling times of
+the filter moved by 1% to 5% (``signoff run``), because the dV divider hung the reservoirs on
+``vcm``. The tuner now reaches ``vcm`` through a transmission gate that ``auto`` closes. Its
+instance stands last in the top level, because ngspice draws mismatch in netlist order and an
+earlier instance gave every block of the filter new draws.
+
+Charge per cycle at ss_cold
+---------------------------
+
+The switched capacitor must move C_s*dV within 0.1% in each phase at ss_cold and ss_hot, 1.62 V.
+The master's current still flows through the ph2 switches at the end of the phase, and leaves its
+drop on C_s, and at 1.62 V and -20 C the LVT transmission gates are weakest with their sources near
+0.85 V.
+
+Attempt 1. Reservoirs four times larger (20 pF), the gate sampling switches four times wider and
+the switches of C_s twice as wide (NMOS 24 um, PMOS 48 um). 1.68% at ss_cold fell to 0.62%, and
+1.43% at ss_hot to 0.23% (``tuner`` bench).
+
+Attempt 2. The ph2 switches twice as wide again (NMOS 48 um, PMOS 96 um): 0.31% at ss_cold and
+0.117% at ss_hot.
+
+Attempt 3. The ph2 NMOS twice as wide again (96 um): 0.26% at ss_cold and 0.077% at ss_hot, met
+there. ss_cold stays in ``signoff/pending`` with 0.26%. Wider switches inject more charge, and the
+drop scales only with their conductance, so a further step needs the summing node to take the
+master's current instead of C_s at the end of ph2.
+
 Planted faults that did not serve
 ---------------------------------
 

@@ -124,9 +124,39 @@ def write_table(path, reference_vc, auto, manual, failures, minutes, parallel):
     path.write_text("\n".join(text))
 
 
+def write_plot(path, auto_runs, manual_runs, temperature):
+    """Cutoff against temperature in both modes, from the runs that gave one."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure_, axes = plt.subplots(figsize=(6, 3.6))
+    for label, runs, style in (("auto mode", auto_runs, "o-"), ("fixed vc", manual_runs, "s--")):
+        points = []
+        for run in runs:
+            try:
+                points.append((temperature[run.corner], figure(run, "f3db_mhz")[1]))
+            except RunError:
+                continue
+        points.sort()
+        if points:
+            axes.plot([point[0] for point in points], [point[1] for point in points], style, label=label)
+    axes.axhline(TARGET_MHZ, color="grey", linewidth=0.8)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("-3 dB frequency (MHz)")
+    axes.set_title("Cutoff over temperature at tt (transistors)")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure_.tight_layout()
+    figure_.savefig(path, dpi=100)
+    plt.close(figure_)
+    print(f"drift: wrote {path.relative_to(ROOT)}", flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="doc/drift.rst")
+    parser.add_argument("--plot", default="doc/datasheet_drift.png")
     parser.add_argument("--signoff", default="signoff")
     parser.add_argument("--parallel", type=int, default=2)
     args = parser.parse_args()
@@ -163,8 +193,9 @@ def main():
     minutes = (time.monotonic() - start) / 60
     print(f"drift: {len(auto_runs) + len(manual_runs)} runs in {minutes:.1f} min", flush=True)
 
-    # write the table, failures included
+    # write the table, failures included, and the plot of both modes
     write_table(ROOT / args.out, reference_vc, auto, manual, failures, minutes, args.parallel)
+    write_plot(ROOT / args.plot, auto_runs, manual_runs, temperature)
     for mode, cutoffs in (("auto", auto[1]), ("manual", manual[1])):
         if len(cutoffs) == len(CORNERS):
             print(f"drift: {mode} mode spreads by {spread_pct(cutoffs):.2f}%", flush=True)
