@@ -37,7 +37,18 @@ Pins
 +------------+-----------+------------------------------------------------------------------+
 | outp, outn | output    | differential voltage into the ADC, common mode near vdd/2        |
 +------------+-----------+------------------------------------------------------------------+
-| vc         | input     | control voltage, a higher ``vc`` gives a higher cutoff           |
+| vc         | input or  | with ``auto`` at 0 the control voltage, a higher ``vc`` gives a  |
+|            | output    | higher cutoff; with ``auto`` at 1 the tuner drives ``vc`` and    |
+|            |           | the pin only shows it (at most 10 pF, nothing driving it)        |
++------------+-----------+------------------------------------------------------------------+
+| auto       | input     | 1: the tuner drives ``vc``; 0: the ``vc`` pin drives ``vc``      |
++------------+-----------+------------------------------------------------------------------+
+| rst_n      | input     | the tuner's reset, active low, presets ``vc`` to about 1.1 V     |
++------------+-----------+------------------------------------------------------------------+
+| ph1, ph2   | input     | the tuner's non-overlapping phases at 4.8 MHz, each high for one |
+|            |           | period of the 19.2 MHz reference in a cycle of four              |
++------------+-----------+------------------------------------------------------------------+
+| hold       | input     | high: the tuner keeps ``vc`` at its value                        |
 +------------+-----------+------------------------------------------------------------------+
 
 A current that flows into ``inp`` and out of ``inn`` drives ``outp`` above ``outn``.
@@ -107,15 +118,16 @@ Control voltage
 ---------------
 
 ``vc`` drives only MOS gates, the triode devices under every NMOS of the cores, the copies and the
-bias replica, so it draws no DC current and its 10 kOhm source drops nothing. The IP has no tuning
-loop of its own, so your system must set ``vc`` for each part and temperature. Each testbench of
-the project finds its own ``vc`` by bisection on the -3 dB frequency (``benches/tune.ctl``), and
-the tuned values are in the tables below.
+bias replica, so it draws no DC current and its 10 kOhm source drops nothing. In manual mode
+(``auto`` at 0) your system sets ``vc`` for each part and temperature. Each testbench of the
+specification's rows runs in manual mode and finds its own ``vc`` by bisection on the -3 dB
+frequency (``benches/tune.ctl``), and the tuned values are in the tables below. In auto mode the
+tuner of the IP sets ``vc`` (section Automatic tuning).
 
 A ``vc`` set once does not hold the cutoff over temperature. The cutoff follows the mobility of
 the triode devices, so it rises when the part cools and falls when it warms. doc/records.rst
 gives the cutoff at -20 C, 27 C and 85 C at tt with ``vc`` held at its value tuned at 27 C, which
-is the change that your tuning loop must correct.
+is the change that the tuner corrects.
 
 .. figure:: datasheet_tuning.png
 

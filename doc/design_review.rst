@@ -333,18 +333,21 @@ and the fast process with cold, where mobility and threshold no longer partly ca
      - At a fixed vc the cutoff follows the triode devices' mobility. vc = 1.08 V, tuned at tt
        and 27 C, gave 2.46 MHz at -20 C and 1.80 MHz at 85 C.
      - serious
-     - Not fixed in this filter. An automatic tuner is the fix. ``make records`` tabulates the
-       cutoff at the vc tuned at 27 C over -20 C to 85 C, so that the size of the correction is
-       on record.
-     - ``make records`` (doc/records.rst).
+     - The automatic tuner locks a master copy to a switched MIM capacitor at the reference
+       clock. In auto mode the tuner's block reads +0.19%, +0.03% and -0.10% at -20 C, 27 C and
+       85 C at tt, where the cutoff at the fixed vc moves by +14% and -11%.
+     - ``make records`` (doc/records.rst), ``make drift`` (doc/drift.rst), rows
+       ``tuner_cutoff`` and ``autotune_cutoff`` at the five corners.
    * - TR-3
      - The tuning curve is flat below the triode devices' threshold, where the resistors alone
        set the conductance. A loop that drives vc there sees no gain.
      - moderate
      - A row reads the least slope of the cutoff over each 25 mV step from 0.575 V, 0.1 V below
        the least tuned vc that the ``tuned_vc_window`` row allows, up to 1.4 V. It is not met
-       (doc/failures.rst, "Reach at five corners").
-     - ``reach`` bench, row ``reach_slope``, open in ``signoff/pending``.
+       (doc/failures.rst, "Reach at five corners"). The tuner presets vc to the 1.1 V tap in
+       reset, on the slope at every corner, and its lower clamp sits at 0.5 V.
+     - ``reach`` bench, row ``reach_slope``, open in ``signoff/pending``, and row
+       ``autotune_settling`` at the five corners.
    * - TR-4
      - The DC transimpedance follows R_L's sheet resistance, 5.2 kOhm to 7.2 kOhm over the
        crossings, and the datasheet gave it at tt only.
@@ -356,3 +359,80 @@ and the fast process with cold, where mobility and threshold no longer partly ca
      - minor
      - Follows from TR-1. The five corners cover both temperature ends with both process ends.
      - ``signoff run signoff/baycif.toml`` at the five corners.
+
+Review of the tuner plan
+------------------------
+
+The plan of the automatic tuner was reviewed before its circuit was drawn. The tuner built to it
+is described in the README. The figures below come from ``signoff sim signoff/baycif.toml BENCH
+--corner CORNER`` on the schematic of the tuner, with integrator 1 extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - AR-1
+     - Each cycle leaves a sawtooth on the loop capacitor, which gives sidebands at f_sw +- 500
+       kHz near -55 dBc, and worse at a steep corner.
+     - serious
+     - A ripple filter of 12 kOhm res_high_po into 10 pF of MIM and the filter's own load on vc.
+       With the output stage's resistance its pole sits near 170 kHz. The reference spur reads
+       -79.4 dBc at ff_cold, the steepest corner.
+     - rows ``reference_spur`` (ff_cold) and ``tuner_margin`` (ff_cold, ss_hot),
+       ``autotune_settling`` at the five corners.
+   * - AR-2
+     - Whenever the phases stop, the master's current winds the loop to its floor.
+     - serious
+     - ``hold``, and two timers that see a missing ph1 or ph2 after about 0.4 us, steer the
+       master to a dump node and park the integrator. Reset makes the integrator follow the
+       1.1 V tap. Clamps sit on the 0.5 V and 1.5 V taps of the ladder at tt, 14% lower at
+       ss_hot. A reset presets vc by design, so only the recovery after it is a row.
+     - ``tuner_faults`` bench, rows ``fault_clock_hold``, ``fault_clock_recovery``,
+       ``fault_auto_hold``, ``fault_auto_recovery`` and ``fault_reset_recovery``.
+   * - AR-3
+     - Offsets do not cancel, and a master at dV = 50 mV alone spreads the cutoff by 1.76%
+       sigma.
+     - serious
+     - dV is 119 mV per side at 27 C and at least 100 mV at -20 C, from a PTAT core. The
+       integrator's pair has 480 um2 of gate and an output stage at the mirror's density.
+       The master's large-signal gm over +-dV is 3.5% below its small-signal gm at tt, not within
+       0.3%: with the copy's devices that share only falls as dV^2, so dV is kept PTAT, which
+       holds the share over temperature. The tuner model carries it as a term.
+     - row ``tuner_cutoff_mismatch`` (30 samples at tt), ``tuner_model`` bench.
+   * - AR-4
+     - Regular transmission gates at ss_cold and 1.62 V move only part of C_s*dV in 52 ns.
+     - serious
+     - A quarter-width master, C_s of seven units (5.5 pF at tt), LVT transmission gates, dV on
+       20 pF reservoirs that the master's gates sample. The charge per phase is within 0.08% at
+       ss_hot but 0.26% at ss_cold, where the master's current still flows through the ph2
+       switches at the end of the phase (doc/failures.rst, "Charge per cycle at ss_cold").
+     - row ``tuner_charge`` (ss_cold and ss_hot), open at ss_cold in ``signoff/pending``.
+   * - AR-5
+     - A differential comparison against a single-ended charge locks at half the gm.
+     - minor
+     - The comparison is per side: each side's master current meets its own C_s on its own
+       summing node.
+     - ``tuner`` bench, row ``tuner_cutoff``.
+   * - AR-6
+     - With static phases the operating point has no DC balance, so no margin or .noise runs.
+     - minor
+     - The ``tuner`` bench holds ph1 closed, replaces each switched capacitor by the resistor
+       that balances the integrator at the transient's vc, holds vc there and breaks the loop at
+       vc. Both figures are labelled as estimates. The crossover runs from 7 kHz at ss_hot to
+       37 kHz at ff_cold, with at least 57 deg of margin. The vc noise adds less than 0.01 nA
+       to the input noise, because the balanced filter rejects it at zero signal; at full scale
+       it modulates the signal at about -67 dBc at ff_cold.
+     - rows ``tuner_margin`` and ``tuner_noise``.
+   * - AR-7
+     - Whole-filter transients with the clock are slow, and CI must stay under 30 minutes.
+     - minor
+     - The whole filter runs with the clock at the five corners only, in ``autotune`` and
+       ``tuner_faults``, and ``spur`` at ff_cold. The 30 mismatch samples run on the tuner's
+       block. The README gives the time of the last clean-clone CI run.
+     - README, section Use.
+

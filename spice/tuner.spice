@@ -74,21 +74,22 @@ xpt_off pt_b auto vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 * The leakage of an off device keeps the core out of its state without current.
 xpt_start pt_a vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* dV source, 5 uA through 2 x 40 kOhm centred on vcm
-* The switched capacitors load each end with about 40 kOhm, so dV settles near 0.12 V at 27 C.
-xdv_src ra pt_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdv_ra ra vcm_tuner vss sky130_fd_pr__res_high_po w=0.69 l=86
-xdv_rb vcm_tuner rb vss sky130_fd_pr__res_high_po w=0.69 l=86
+* dV source, 10 uA through 2 x 20 kOhm centred on vcm
+* The switched capacitors load each end with about 38 kOhm, so dV settles near 0.13 V at 27 C and
+* stays above 0.1 V at -20 C.
+xdv_src ra pt_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16
+xdv_ra ra vcm_tuner vss sky130_fd_pr__res_high_po w=0.69 l=43
+xdv_rb vcm_tuner rb vss sky130_fd_pr__res_high_po w=0.69 l=43
 
 * vcm reaches the tuner only in auto mode, so that its reservoirs do not load the filter's common
 * mode in manual mode
 xvcm_n vcm_tuner auto vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvcm_p vcm_tuner autob vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdv_snk rb dv_ng vss vss sky130_fd_pr__nfet_01v8 w=11 l=4 nf=2 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xdv_snk rb dv_ng vss vss sky130_fd_pr__nfet_01v8 w=22 l=4 nf=4 ad=6.38 as=6.38 pd=45.16 ps=45.16
 
 * sink set by a copy of the source, so that no net current flows into vcm
-xdv_ref dv_ng pt_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdv_nd dv_ng dv_ng vss vss sky130_fd_pr__nfet_01v8 w=11 l=4 nf=2 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xdv_ref dv_ng pt_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16
+xdv_nd dv_ng dv_ng vss vss sky130_fd_pr__nfet_01v8 w=22 l=4 nf=4 ad=6.38 as=6.38 pd=45.16 ps=45.16
 
 * reservoirs
 xres_a ra vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
@@ -180,8 +181,8 @@ xcsb7 csb vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
 * summing nodes
 * The sawtooth that each ph2 leaves on them moves the lock by a ratio of MIM, so their size
 * centres the cutoff over the corners.
-xsum_a suma vss sky130_fd_pr__cap_mim_m3_1 w=57.4 l=57.4
-xsum_b sumb vss sky130_fd_pr__cap_mim_m3_1 w=57.4 l=57.4
+xsum_a suma vss sky130_fd_pr__cap_mim_m3_1 w=53.4 l=53.4
+xsum_b sumb vss sky130_fd_pr__cap_mim_m3_1 w=53.4 l=53.4
 
 * loop amplifier, a Miller integrator
 * The pair is LVT in weak inversion, for inputs down to 0.55 V, with 480 um2 gates for an offset

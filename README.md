@@ -130,6 +130,50 @@ The bias block is a beta multiplier whose diode side sits on a weak-inversion li
 resistor then carries the lift's VGS as well as the pair's difference, so the branch currents
 move by about 4% over the corners.
 
+### Automatic tuner
+
+The tuner (spice/tuner.spice) holds the integrators' gm/C against the 19.2 MHz reference. Its
+master is a quarter-width unit copy on `vc`, one finger of each of the copy's devices, with its
+gates on `vcm` + dV and `vcm` - dV. The master's gates sample two 20 pF reservoirs on ph1, and a
+switched capacitor C_s of seven MIM units of the integrators' arrays (5.5 pF at tt) charges from
+the same reservoir on ph1 and empties into that side's summing node on ph2. Each side therefore
+compares the master's current with C_s*dV*f_sw at f_sw = 4.8 MHz, and a Miller integrator that
+compares the two summing nodes drives `vc` through a ripple filter of 12 kOhm of res_high_po into
+10 pF of MIM.
+
+```
+ ph1, ph2 ──► switched C_s a, b ◄── reservoirs vcm +- dV ◄── PTAT core
+                   │ ph2                  │ ph1
+                   ▼                      ▼
+ summing node a, b ◄────────────── master (quarter copy on vc)
+                   │
+ Miller integrator ──► ripple filter ──► output gate (auto) ──► vc
+   │ preset to 1.1 V in reset, clamps 0.5 V and 1.5 V
+ hold pin, missing ph1 or ph2 for 0.4 us ──► master to a dump node, integrator parked
+```
+
+The loop settles where the cycle averages of the two summing nodes are equal. Each ph2 leaves a
+sawtooth on them that the master drains over the cycle, so the master's gm settles about 14% below
+C_s*f_sw, a ratio of MIM that the size of the summing nodes sets and that moves by 2% over the
+corners. The filter's unity-gain frequencies then follow C_s/C and the clock, free of mobility,
+threshold and resistor.
+
+dV comes from a PTAT core (a weak-inversion pair of 1:8 over res_high_po) into the same resistor
+type, so it is 119 mV per side at 27 C and 100 mV at -20 C at every corner. The master's
+large-signal gm over +-dV falls short of its small-signal gm, which the copies follow, by a share
+that grows as (dV/Ut)^2, so a PTAT dV holds that share over temperature. The integrator's tail
+comes from an LVT device on `vc`, so its current grows as the square of the triode devices'
+overdrive. The tuning curve is steepest where those devices are just on, and the scheduled tail
+keeps the loop's crossover within 7 kHz (ss_hot) to 37 kHz (ff_cold) instead of a spread of 20:1.
+
+`hold`, and a missing phase that one of two small timers sees after about 0.4 us, steer the
+master's current to a dump node and park the integrator's output branch on its diode, so `vc`
+keeps its value and restarts without a step. In reset the integrator follows the 1.1 V tap of a
+1 uA res_high_po ladder with `vint` as its feedback, which presets `vc`. Source followers on the
+ladder's 0.5 V and 1.5 V taps clamp the integrator's output. The taps fall by about 14% at ss_hot,
+where the tuner locks near 1.1 V. With `auto` at 0 the tuner's bias, its PTAT core and its output
+gate are off, its reservoirs leave `vcm`, and the `vc` pin sets `vc` as before.
+
 | block | file | ports | supply current at tt |
 |---|---|---|---|
 | bias | spice/bias.spice | vdd vss vc nbias pbias vcm | 29 uA |
@@ -139,7 +183,7 @@ move by about 4% over the corners.
 | second replica of integrator 2 | spice/replica.spice | vdd vss vc xp xn cp | 22 uA |
 | CMFB | spice/cmfb.spice | vdd vss xp xn vcm cmc nbias pbias | 21 uA |
 | integrator 1, drawn: core, CMFB, own copy, half copy, capacitors | spice/integrator1.spice | vdd vss vc xp xn gp gn cmo cmi lp ln hp hn vcm nbias pbias | 161 uA |
-| tuner, a first cut, off in manual mode | spice/tuner.spice | vdd vss vcm nbias pbias ph1 ph2 hold rst_n auto vc | 0.03 uA in manual mode |
+| tuner, on in auto mode | spice/tuner.spice | vdd vss vcm nbias pbias ph1 ph2 hold rst_n auto vc | 47 uA in auto mode, 0.03 uA in manual mode |
 | top, with the 21 uA output divider | spice/baycif.spice | vdd vss inp inn outp outn vc auto rst_n ph1 ph2 hold | 706 uA |
 
 The top level `baycif` joins the loops of `baycif_loops`, which brings the core loops (the
@@ -162,8 +206,11 @@ the `startup` run.
 | hold | input | high: the tuner keeps `vc` at its value |
 
 In manual mode (`auto` and both phases at 0 V, `rst_n` and `hold` at vdd) the tuner is off and the
-`vc` pin sets `vc`. Every testbench runs the filter so, with the pins tied in
-benches/surroundings.spice.
+`vc` pin sets `vc`. Every testbench of the specification's rows runs the filter so, with the pins
+tied in benches/manual_mode.spice. In auto mode you hold `rst_n` low and `hold` high until the
+phases run, then release both. The tuner settles `vc` within 50 us at every corner. The
+`autotune`, `tuner_faults` and `spur` testbenches drive the pins so, with the phases from 19.2 MHz
+divided by four, 1 ns edges through 500 Ohm.
 
 The inputs are integrating nodes, so the mixer's output resistance and capacitance count in
 integrator 1. The filter is designed for a current output of at least 400 kOhm differential, with
