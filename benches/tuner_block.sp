@@ -30,7 +30,7 @@ xtuner vdd_tuner 0 vcm nbias pbias ph1 ph2 hold rst_n auto vc tuner
 .control
 set num_threads=1
 save v(vc) i(vtuner) v(xtuner.csa) v(xtuner.csb) v(xtuner.ga) v(xtuner.gb) v(xtuner.suma) v(xtuner.sumb)
-tran 10n 120u 0 5n
+tran 10n 90u 0 5n
 
 * vc for the settling figures, on a 10 ns grid
 linearize v(vc)
@@ -40,13 +40,13 @@ wrdata tuner_vc.txt v(vc)
 setplot tran1
 
 * tuner supply over the last 10 us
-meas tran tuner_current avg i(vtuner) from=110u to=120u > /dev/null
+meas tran tuner_current avg i(vtuner) from=80u to=90u > /dev/null
 echo "tuner_current = $&tuner_current"
 
 * switched capacitor against the master's gate at the end of phase 1, and against the summing node
 * at the end of phase 2, in the last whole cycle
 * ph1 opens at 62.6 ns and ph2 at 166.8 ns into each 208.3 ns cycle.
-let cycle = 575
+let cycle = 430
 let t_ph1 = 10n + cycle * 208.333n + 51.5n
 let t_ph2 = 114.167n + cycle * 208.333n + 51.5n
 meas tran csa_ph1 find v(xtuner.csa) at=$&t_ph1 > /dev/null

@@ -9,12 +9,12 @@ Baycif tuner faults of use bench
 .param release = 2u
 
 * Every fault starts and ends in the dead time before a ph1, so that no phase is cut short.
-* The tuner settles for 150 us, and each fault is followed by 110 us to recover.
-.param clock_stop = {release + 720*tcycle - tclk/2}
+* The tuner settles for 80 us, and each fault is followed by 70 us to recover.
+.param clock_stop = {release + 384*tcycle - tclk/2}
 .param clock_start = {clock_stop + 96*tcycle}
-.param auto_off = {clock_start + 528*tcycle}
+.param auto_off = {clock_start + 336*tcycle}
 .param auto_on = {auto_off + 96*tcycle}
-.param reset_on = {auto_on + 528*tcycle}
+.param reset_on = {auto_on + 336*tcycle}
 .param reset_off = {reset_on + 10*tcycle}
 
 * supply
@@ -78,8 +78,8 @@ let f3db_vc_slope = 0
 
 * faults in turn: phases stopped, auto off and on, reset
 * The maximum step is one phase, and the edges set their own breakpoints.
-echo "tuner_faults: running 524 us in auto mode with the phases stopped, auto off and on, and a reset"
-tran 10n 524.1u 0 52n
+echo "tuner_faults: running 334 us in auto mode with the phases stopped, auto off and on, and a reset"
+tran 10n 334.2u 0 52n
 set fault_plot = $curplot
 let run_end = time[length(time) - 1]
 
