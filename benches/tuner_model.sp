@@ -18,9 +18,9 @@ Baycif tuner model testbench at the lock
 vsupply supply 0 dc {vdd}
 vvc vcset 0 dc 1.0
 
-* filter and mixer
+* filter and mixer, the filter's own tuner off
 imix inn inp dc 0 ac 1
-xfilter vdd 0 inp inn outp outn vc baycif
+xfilter vdd 0 inp inn outp outn vc 0 vdd 0 0 vdd baycif
 
 * dV source on the filter's bias, each reservoir loaded by its switched capacitor
 xdv vdd 0 xfilter.xloops.vcm xfilter.xloops.pbias xfilter.xloops.nbias ra rb tuner_dv
