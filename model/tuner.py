@@ -6,10 +6,12 @@ from dataclasses import dataclass, field
 
 from model import ladder
 
-# reference clock and clkgen's phase cycle (ph1, dead, ph2, dead)
+# reference clock and clkgen's phase cycle (ph1, dead, ph2, dead), one clock period each
 CLOCK_HZ = 19.2e6
 PHASE_STATES = 4
 SWITCH_HZ = CLOCK_HZ / PHASE_STATES
+PHASE_S = 1 / CLOCK_HZ
+CYCLE_S = PHASE_STATES * PHASE_S
 
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -195,6 +197,34 @@ def master_gm(switched, switch_hz=SWITCH_HZ):
     return switched * switch_hz
 
 
+def sawtooth_ratio(switched, summing, phase=PHASE_S, cycle=CYCLE_S):
+    """Resistor that draws what the switched capacitor draws, in units of 1/(C_s*f_sw).
+
+    The loop amplifier integrates, so it holds the cycle average of each summing node at vcm, while
+    the charge balance is set at the end of ph2. Take one side with C_s (switched) charged to dV
+    above vcm and the summing node of capacitance C_p (summing). ph2 shares the charge of the two,
+    and the master's current I ramps them down together at I/(C_s + C_p) for the phase's share
+    d = phase/cycle of the cycle T. C_s then leaves at V2 and the summing node ramps on alone at
+    I/C_p for (1 - d)*T. The charge per cycle is I*T = C_s*(dV - V2), and the cycle average lies
+    below V2 by
+
+        I*T*((1 - d)**2/(2*C_p) - d**2/(2*(C_s + C_p))) = k*(dV - V2)
+
+    with k = C_s*((1 - d)**2/(2*C_p) - d**2/(2*(C_s + C_p))). An average of vcm puts V2 at
+    k*dV/(1 + k) above vcm, so I = C_s*f_sw*dV/(1 + k), and the ratio is 1 + k.
+    """
+    _positive("C_s, the summing node's capacitance, the phase and the cycle", switched, summing, phase, cycle)
+    if not phase < cycle:
+        raise TunerError(f"phase of {phase:.4g} s fills the whole cycle of {cycle:.4g} s")
+    share = phase / cycle
+    return 1 + switched * ((1 - share) ** 2 / (2 * summing) - share ** 2 / (2 * (switched + summing)))
+
+
+def locked_gm(switched, summing):
+    """gm at which the master settles, with the summing nodes' cycle average at vcm."""
+    return master_gm(switched) / sawtooth_ratio(switched, summing)
+
+
 def unity_gain_hz(switched, ratio, integrating, switch_hz=SWITCH_HZ):
     """f_u of an integrator on its capacitance, whose unit copy is ratio times the master."""
     _positive("width ratio and integrating capacitance", ratio, integrating)
@@ -238,6 +268,12 @@ def charge_term(error):
     if not error > -1:
         raise TunerError(f"charge error {error} leaves no charge")
     return 1 + error
+
+
+def sawtooth_term(ratio):
+    """The summing nodes' sawtooth, as the resistor ratio of the switched capacitor."""
+    _positive("sawtooth ratio", ratio)
+    return 1 / ratio
 
 
 def non_mim_term(share):

@@ -182,6 +182,83 @@ def test_copy_ratio_and_ladder_terms():
     assert tuner.ladder_term(2.2e6, 2.0e6) == pytest.approx(1.1, rel=1e-12)
 
 
+# sawtooth on the summing nodes
+
+def stepped_lock(switched, summing, dv=0.1, steps=100, cycles=60, halvings=50):
+    """Master current that holds a summing node's cycle average at zero, found by stepping the cycle.
+
+    Each cycle shares C_s, charged to dV, with the summing node through ph2, drains both for ph2
+    and the summing node alone for the three phases after it, and a search on the current sets
+    the average of the last cycle to zero.
+    """
+    cycle = 1 / tuner.SWITCH_HZ
+    step = cycle / (tuner.PHASE_STATES * steps)
+
+    def last_average(current):
+        level = 0.0
+        for _ in range(cycles):
+            level = (switched * dv + summing * level) / (switched + summing)
+            drop = np.concatenate([np.full(steps, current * step / (switched + summing)),
+                                   np.full(3 * steps, current * step / summing)])
+            levels = level - np.cumsum(drop) + drop / 2
+            level -= drop.sum()
+        return levels.mean()
+
+    low, high = 0.0, 2 * switched * dv / cycle
+    for _ in range(halvings):
+        middle = (low + high) / 2
+        if last_average(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+@pytest.mark.parametrize("switched, summing, expected", [(1.0, 1.0, 81 / 64), (1.0, 3.0, 139 / 128),
+                                                         (5e-12, 5e-12, 81 / 64)])
+def test_sawtooth_ratio_by_hand(switched, summing, expected):
+    # equal capacitors, a quarter cycle of ph2: k = (9/16)/2 - (1/16)/4 = 17/64
+    found = tuner.sawtooth_ratio(switched, summing)
+    print(f"C_s {switched:g}, C_p {summing:g}: ratio {found:.6f}")
+    assert found == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("switched, summing", [(5.58e-12, 8.74e-12), (5e-12, 5e-12), (6.2e-12, 20e-12)])
+def test_sawtooth_ratio_matches_the_stepped_cycle(switched, summing):
+    current = stepped_lock(switched, summing)
+    stepped = switched * tuner.SWITCH_HZ * 0.1 / current
+    print(f"C_s {switched * 1e12:g} pF, C_p {summing * 1e12:g} pF: stepped {stepped:.5f}, "
+          f"closed form {tuner.sawtooth_ratio(switched, summing):.5f}")
+    assert stepped == pytest.approx(tuner.sawtooth_ratio(switched, summing), rel=1e-4)
+
+
+def test_sawtooth_fades_with_a_large_summing_node():
+    ratios = [tuner.sawtooth_ratio(5e-12, summing) for summing in (5e-12, 10e-12, 100e-12, 1e-6)]
+    print(f"ratios {ratios}")
+    assert ratios == sorted(ratios, reverse=True)
+    assert ratios[-1] == pytest.approx(1, abs=1e-5)
+
+
+def test_lock_lowers_gm_by_the_sawtooth_ratio():
+    ratio = tuner.sawtooth_ratio(SWITCHED, 2 * SWITCHED)
+    assert tuner.locked_gm(SWITCHED, 2 * SWITCHED) == pytest.approx(GM_MASTER / ratio, rel=1e-12)
+    assert tuner.sawtooth_term(ratio) == pytest.approx(1 / ratio, rel=1e-12)
+
+
+@pytest.mark.parametrize("call", [lambda: tuner.sawtooth_ratio(math.nan, 8e-12),
+                                  lambda: tuner.sawtooth_ratio(5e-12, None),
+                                  lambda: tuner.sawtooth_ratio(5e-12, -8e-12),
+                                  lambda: tuner.sawtooth_ratio(5e-12, "8e-12"),
+                                  lambda: tuner.sawtooth_ratio(5e-12, 8e-12, phase=0.0),
+                                  lambda: tuner.sawtooth_ratio(5e-12, 8e-12, phase=2e-7, cycle=2e-7),
+                                  lambda: tuner.locked_gm(0.0, 8e-12),
+                                  lambda: tuner.sawtooth_term(0.0),
+                                  lambda: tuner.sawtooth_term(math.inf)])
+def test_sawtooth_rejects_a_missing_or_garbled_input(call):
+    with pytest.raises(TunerError):
+        call()
+
+
 def test_predicted_cutoff_is_the_ideal_times_every_term():
     terms = {"non-MIM share": 0.75, "large signal": 1.04, "master offset": 0.996}
     found = tuner.predicted_cutoff(3.0e6, terms)
@@ -190,7 +267,9 @@ def test_predicted_cutoff_is_the_ideal_times_every_term():
 
 
 @pytest.mark.parametrize("terms, worst", [({"a": 0.98, "b": 1.03}, "b"), ({"b": 1.03, "a": 0.98}, "b"),
-                                          ({"a": 0.96, "b": 1.03}, "a"), ({"b": 1.03, "a": 0.96}, "a")])
+                                          ({"a": 0.96, "b": 1.03}, "a"), ({"b": 1.03, "a": 0.96}, "a"),
+                                          ({"sawtooth": 0.87, "non-MIM share": 0.75}, "non-MIM share"),
+                                          ({"non-MIM share": 0.75, "sawtooth": 0.87}, "non-MIM share")])
 def test_dominant_term_in_either_order(terms, worst):
     assert tuner.dominant(terms) == worst
 
