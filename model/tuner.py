@@ -284,6 +284,13 @@ def non_mim_term(share):
     return 1 - share
 
 
+def steering_term(at_vcm, past_switches):
+    """The master's gm over +-dV with its drains at vcm, over its gm with its drains where the steering
+    switches' drop leaves them, which its output conductance turns into a loss."""
+    _positive("gm at vcm and past the switches", at_vcm, past_switches)
+    return at_vcm / past_switches
+
+
 def large_signal_term(small, large):
     """Small-signal gm of the copies over the large-signal gm over +-dV that the loop locks."""
     _positive("small-signal and large-signal gm", small, large)

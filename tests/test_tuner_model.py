@@ -177,6 +177,11 @@ def test_large_signal_gm_below_small_signal_raises_the_cutoff(small, large, expe
     assert tuner.large_signal_term(small, large) == pytest.approx(expected, rel=1e-12)
 
 
+@pytest.mark.parametrize("at_vcm, past, expected", [(23.0e-6, 22.9e-6, 230 / 229), (22.9e-6, 23.0e-6, 229 / 230)])
+def test_steering_drop_lowers_the_master_and_raises_the_cutoff(at_vcm, past, expected):
+    assert tuner.steering_term(at_vcm, past) == pytest.approx(expected, rel=1e-12)
+
+
 def test_copy_ratio_and_ladder_terms():
     assert tuner.copy_ratio_term(3.96, 4.0) == pytest.approx(0.99, rel=1e-12)
     assert tuner.ladder_term(2.2e6, 2.0e6) == pytest.approx(1.1, rel=1e-12)
@@ -281,6 +286,8 @@ def test_dominant_term_in_either_order(terms, worst):
                                   lambda: tuner.non_mim_term(1.0),
                                   lambda: tuner.non_mim_term(-0.1),
                                   lambda: tuner.large_signal_term(27e-6, math.inf),
+                                  lambda: tuner.steering_term(23e-6, 0.0),
+                                  lambda: tuner.steering_term(None, 23e-6),
                                   lambda: tuner.predicted_cutoff(3e6, {}),
                                   lambda: tuner.predicted_cutoff(3e6, {"a": 0.0}),
                                   lambda: tuner.dominant({}),
