@@ -14,6 +14,7 @@ sys.path.insert(0, simulate.ROOT)
 from model import ladder, tuner  # noqa: E402
 
 DECK = "benches/tuner_model.sp"
+NODES_DECK = "benches/tuner_model_nodes.sp"
 BLOCKS = os.path.join(simulate.ROOT, "benches", "integrator_blocks.spice")
 BAYCIF = os.path.join(simulate.ROOT, "spice", "baycif.spice")
 TARGET_HZ = 2.1e6
@@ -23,6 +24,8 @@ SMALL_SIGNAL_HZ = 1e3
 GATES = ("ga", "gb")
 OUTPUTS = ("da", "db")
 SWITCHED = ("csa", "csb")
+SUMMING = ("suma", "sumb")
+NODE_NETS = ("ga", "gb", "ra", "rb", *OUTPUTS, *SWITCHED, *SUMMING, "miss1_cap", "miss2_cap", "run")
 DV_PREFIX = "xdv_"
 DV_PORTS = ("vdd", "vss", "vcm", "pbias_on", "nbias_on", "ra", "rb")
 TUNER_PORTS = ("vdd", "vss", "vcm", "nbias", "pbias", "ph1", "ph2", "hold", "rst_n", "auto", "vc")
@@ -31,6 +34,15 @@ TUNER_PORTS = ("vdd", "vss", "vcm", "nbias", "pbias", "ph1", "ph2", "hold", "rst
 COPY_BRANCH = ("xp", "outp")
 INTEGRATOR2 = ("baycif_loops", "a2p", "a2n")
 BLOCK_MIMS = ("xc2p", "xc2n")
+
+# node runs: the lock's gm must repeat within NODE_TOLERANCE in at most NODE_PASSES runs
+# The loop amplifier's offset stays near 1 mV even in mismatch, while a loop that rests on a clamp
+# leaves its summing nodes several mV apart.
+NODE_PASSES = 6
+NODE_TOLERANCE = 1e-4
+BALANCE_V = 3e-3
+NODE_LINE = re.compile(r"^tuner_model_nodes: vc (\S+) run (\S+) balance (\S+) drains (\S+) (\S+) summing (\S+) "
+                       r"switched (\S+) (\S+)\s*$", re.M)
 
 
 def cell_elements(text, cell):
@@ -120,14 +132,83 @@ def write_bare_blocks(directory):
         handle.write(text)
 
 
-def write_params(directory, switched):
-    """C_s and f_sw for the netlist, and the gm that the lock search aims at."""
+def check_nets(elements):
+    """Check the tuner's nets that the node runs reach by hierarchical name."""
+    nets = {net for element in elements for net in element.nodes}
+    missing = [net for net in NODE_NETS if net not in nets]
+    if missing:
+        raise measure.MeasureError(f"the tuner has no net {', '.join(missing)}")
+
+
+def write_params(directory, gm, drains):
+    """The lock's gm for the netlist and for the lock search, and the master's drains over vcm."""
     with open(os.path.join(directory, "tuner_model_params.spice"), "w") as handle:
-        handle.write("* switched capacitor, written by benches/tuner_model.py\n")
-        handle.write(f".param switched = {switched!r}\n.param switch_hz = {tuner.SWITCH_HZ!r}\n")
-    with open(os.path.join(directory, "tuner_model_target.ctl"), "w") as handle:
         handle.write("* gm of the lock, written by benches/tuner_model.py\n")
-        handle.write(f"let gm_target = {tuner.master_gm(switched)!r}\n")
+        handle.write(f".param gm_lock = {gm!r}\n")
+    with open(os.path.join(directory, "tuner_model_target.ctl"), "w") as handle:
+        handle.write("* gm of the lock and the master's drains, written by benches/tuner_model.py\n")
+        handle.write(f"let gm_target = {gm!r}\nlet drain_a = {drains[0]!r}\nlet drain_b = {drains[1]!r}\n")
+
+
+def run_nodes(directory, gm):
+    """One node run with each switched capacitor replaced by 1/gm."""
+    with open(os.path.join(directory, "tuner_model_nodes.spice"), "w") as handle:
+        handle.write("* resistor of each switched capacitor, written by benches/tuner_model.py\n")
+        handle.write(f".param switched_ohm = {1 / gm!r}\n")
+    with open(os.path.join(directory, "tuner_model_nodes.ctl"), "w") as handle:
+        handle.write("* f_sw, written by benches/tuner_model.py\n")
+        handle.write(f"let switch_hz = {tuner.SWITCH_HZ!r}\n")
+    path = os.path.join(directory, "tuner_model_nodes.log")
+    text = simulate.run(NODES_DECK, directory, "tuner_model_nodes.log")
+    return node_figures(text, path, float(simulate.setting("SIGNOFF_VDD")))
+
+
+def node_figures(text, path, supply):
+    """Lock, balance and node capacitances of one node run, each side's C_s averaged."""
+    rows = NODE_LINE.findall(text)
+    if len(rows) != 1:
+        raise measure.MeasureError(f"{path}: {len(rows)} node lines, one expected")
+    try:
+        values = [float(value) for value in rows[0]]
+    except ValueError:
+        raise measure.MeasureError(f"{path}: node line {rows[0]} holds no numbers") from None
+    vc, run, balance, drain_a, drain_b, summing, switched_a, switched_b = map(
+        float, measure.finite(values, f"{path} node line"))
+    if not run > supply / 2:
+        raise measure.MeasureError(f"{path}: the tuner is not running (run at {run:.3g} V)")
+    if not abs(balance) < BALANCE_V:
+        raise measure.MeasureError(f"{path}: the summing nodes stand {balance * 1e3:.4g} mV apart, so the tuner "
+                                   f"did not lock on the resistors")
+    if not min(summing, switched_a, switched_b) > 0:
+        raise measure.MeasureError(f"{path}: a node reads no capacitance")
+    return {"vc": vc, "balance": balance, "drains": (drain_a, drain_b), "summing": summing,
+            "switched": (switched_a + switched_b) / 2}
+
+
+def settle_nodes(measure_nodes, sizes):
+    """C_s with its switches and the summing node at the lock that they give.
+
+    The summing node's capacitance follows the loop amplifier's bias, which follows vc, so the
+    resistor is set from the last run's nodes until the lock's gm repeats.
+    """
+    gm = tuner.locked_gm(sizes["switched"], sizes["summing_mim"])
+    for _ in range(NODE_PASSES):
+        nodes = measure_nodes(gm)
+        for name, mim in (("switched", sizes["switched"]), ("summing", sizes["summing_mim"])):
+            if not nodes[name] > mim:
+                raise measure.MeasureError(f"the {name} node reads {nodes[name] * 1e12:.4g} pF, less than its "
+                                           f"{mim * 1e12:.4g} pF of MIM")
+        try:
+            settled = tuner.locked_gm(nodes["switched"], nodes["summing"])
+        except tuner.TunerError as error:
+            raise measure.MeasureError(f"lock: {error}") from None
+        print(f"tuner_model: resistor {1 / gm:.6g} Ohm, lock at vc {nodes['vc']:.4f} V, summing node "
+              f"{nodes['summing'] * 1e12:.5g} pF, lock gm {settled * 1e6:.6g} uS", flush=True)
+        if abs(settled / gm - 1) < NODE_TOLERANCE:
+            return dict(nodes, gm=settled)
+        gm = settled
+    raise measure.MeasureError(f"the lock's gm still moves by {abs(settled / gm - 1) * 100:.3g}% after "
+                               f"{NODE_PASSES} node runs")
 
 
 def kit_mim(header):
@@ -157,7 +238,7 @@ def half_dv(columns, path):
 
 
 def lock_vc(directory, gm_target):
-    """vc where the master's large-signal gm over +-dV rises through C_s*f_sw."""
+    """vc where the master's large-signal gm over +-dV rises through the lock's."""
     path_dv, at_dv = read(directory, "tuner_model_sweep_dv.txt")
     path_zero, at_zero = read(directory, "tuner_model_sweep_zero.txt")
     vc = measure.increasing_scale(measure.column(at_dv, "v(vc)", path_dv), "lock sweep")
@@ -175,7 +256,7 @@ def crossing(vc, gm, target):
     above = np.nonzero((gm[:-1] < target) & (gm[1:] >= target))[0]
     if gm[0] >= target or len(above) == 0:
         raise measure.MeasureError(f"the master's gm runs {gm.min() * 1e6:.4g} to {gm.max() * 1e6:.4g} uS over vc "
-                                   f"{vc[0]:.3g} to {vc[-1]:.3g} V and never rises through C_s*f_sw "
+                                   f"{vc[0]:.3g} to {vc[-1]:.3g} V and never rises through the lock's "
                                    f"{target * 1e6:.4g} uS")
     index = above[0]
     share = (target - gm[index]) / (gm[index + 1] - gm[index])
@@ -201,19 +282,25 @@ def ac_at(freq, values, where):
 
 
 def master_figures(directory):
-    """The master's dV, large-signal gm, offset and small-signal gm at the lock."""
-    path_large, large = read(directory, "tuner_model_large.txt")
+    """The master's dV, large-signal gm, offset and small-signal gm at the lock.
+
+    The large-signal gm is read with the drains where the steering switches leave them and at vcm.
+    """
     path_zero, zero = read(directory, "tuner_model_zero.txt")
-    dv = single(half_dv(large, path_large), path_large, "dV")
     offset = single(side_signal(zero, path_zero), path_zero, "offset")
-    gm_large = (single(side_signal(large, path_large), path_large, "signal") - offset) / dv
+    large, dv = {}, {}
+    for name in ("large", "large_vcm"):
+        path, columns = read(directory, f"tuner_model_{name}.txt")
+        dv[name] = single(half_dv(columns, path), path, "dV")
+        large[name] = (single(side_signal(columns, path), path, "signal") - offset) / dv[name]
 
     path, columns = read(directory, "tuner_model_ac.txt")
     freq = measure.column(columns, "frequency", path).real
     # the gates are driven +-0.5 V, so the half-circuit drive is 0.5 V
     gm_small = ac_at(freq, side_signal(columns, path), SMALL_SIGNAL_HZ).real / 0.5
     vc = single(measure.column(zero, "v(vc)", path_zero), path_zero, "vc")
-    return {"vc": vc, "dv": dv, "offset": offset, "gm_large": gm_large, "gm_small": gm_small}
+    return {"vc": vc, "dv": dv["large"], "offset": offset, "gm_large": large["large"], "gm_vcm": large["large_vcm"],
+            "gm_small": gm_small}
 
 
 def integrator2_figures(directory, prefix, drive):
@@ -252,7 +339,7 @@ def filter_cutoff(directory):
     return ladder.figures(freq, response)["f3db_hz"]
 
 
-def report(directory, lock, sizes):
+def report(directory, lock, sizes, nodes):
     switched, ratio, mim_2 = sizes["switched"], sizes["ratio"], sizes["mim_2"]
     master = master_figures(directory)
     total, gm_copy = integrator2_figures(directory, "f", "full")
@@ -269,24 +356,33 @@ def report(directory, lock, sizes):
     if abs(master["vc"] - lock) > 1e-4:
         raise measure.MeasureError(f"the deck locked at vc {master['vc']:.5f} V, its sweeps at {lock:.5f} V")
     share = 1 - mim_2 / total
+    sawtooth = tuner.sawtooth_ratio(nodes["switched"], nodes["summing"])
     measured_ratio = gm_copy / master["gm_small"]
     unity_2 = gm_copy / (2 * math.pi * total)
     filter_hz = filter_cutoff(directory)
     print(f"tuner_model: C_s {switched * 1e12:.5g} pF, master at 1/{ratio:g} of the unit copy, "
           f"integrator 2's MIM {mim_2 * 1e12:.5g} pF per side", flush=True)
     print(f"tuner_model: lock at vc {lock:.4f} V, dV {master['dv'] * 1e3:.4g} mV, master gm "
-          f"{master['gm_small'] * 1e6:.5g} uS small-signal and {master['gm_large'] * 1e6:.5g} uS over +-dV, "
-          f"C_s*f_sw {switched * tuner.SWITCH_HZ * 1e6:.5g} uS", flush=True)
+          f"{master['gm_small'] * 1e6:.5g} uS small-signal and {master['gm_large'] * 1e6:.5g} uS over +-dV "
+          f"({master['gm_vcm'] * 1e6:.5g} uS with its drains at vcm), "
+          f"C_s*f_sw {tuner.master_gm(switched) * 1e6:.5g} uS", flush=True)
     print(f"tuner_model: integrator 2, {total * 1e12:.5g} pF per side with its MIM, {bare * 1e12:.5g} pF without, "
           f"unit copy {gm_copy * 1e6:.5g} uS, {measured_ratio:.4f} times the master, f_u2 {unity_2 / 1e6:.5g} MHz",
           flush=True)
+    print(f"tuner_model: C_s {nodes['switched'] * 1e12:.5g} pF with its switches, the summing node "
+          f"{nodes['summing'] * 1e12:.5g} pF with {sizes['summing_mim'] * 1e12:.5g} pF of MIM, sawtooth ratio "
+          f"{sawtooth:.5f}, {sawtooth * switched / nodes['switched']:.5f} against C_s's MIM alone", flush=True)
     print(f"tuner_model: the transistor filter at the lock vc, {filter_hz / 1e6:.5g} MHz", flush=True)
 
     ideal = tuner.ideal_cutoff(switched, ratio, mim_2)
     terms = {
         "master offset": tuner.master_offset_term(master["offset"], master["gm_large"], master["dv"]),
+        "charge per cycle": tuner.charge_term(nodes["switched"] / switched - 1),
+        "sawtooth": tuner.sawtooth_term(sawtooth),
         "non-MIM share": tuner.non_mim_term(share),
-        "large signal": tuner.large_signal_term(master["gm_small"], master["gm_large"]),
+        "amplifier offset": tuner.amplifier_offset_term(nodes["balance"], master["dv"]),
+        "steering drop": tuner.steering_term(master["gm_vcm"], master["gm_large"]),
+        "large signal": tuner.large_signal_term(master["gm_small"], master["gm_vcm"]),
         "copy ratio": tuner.copy_ratio_term(measured_ratio, ratio),
         "ladder": tuner.ladder_term(filter_hz, tuner.ladder_cutoff(unity_2)),
     }
@@ -294,7 +390,7 @@ def report(directory, lock, sizes):
     for name, factor in terms.items():
         print(f"tuner_model: term {name} {tuner.error_pct(factor):+.4f}%", flush=True)
     print(f"tuner_model: ideal lock {ideal / 1e6:.5g} MHz, predicted {cutoff / 1e6:.5g} MHz, "
-          f"largest term {tuner.dominant(terms)}; the amplifier offset and the charge per cycle are not "
+          f"largest term {tuner.dominant(terms)}; the settling and charge injection of each phase are not "
           f"measured here and count as zero", flush=True)
 
     measure.emit("lock_vc_v", lock)
@@ -304,6 +400,17 @@ def report(directory, lock, sizes):
     measure.emit("gm_large_us", master["gm_large"] * 1e6)
     measure.emit("large_signal_pct", tuner.error_pct(terms["large signal"]))
     measure.emit("master_offset_pct", tuner.error_pct(terms["master offset"]))
+    measure.emit("amplifier_offset_mv", nodes["balance"] * 1e3)
+    measure.emit("amplifier_offset_pct", tuner.error_pct(terms["amplifier offset"]))
+    measure.emit("steering_pct", tuner.error_pct(terms["steering drop"]))
+    measure.emit("switched_pf", nodes["switched"] * 1e12)
+    measure.emit("charge_pct", tuner.error_pct(terms["charge per cycle"]))
+    measure.emit("summing_pf", nodes["summing"] * 1e12)
+    measure.emit("summing_non_mim_pct", 100 * (1 - sizes["summing_mim"] / nodes["summing"]))
+    measure.emit("sawtooth_ratio", sawtooth)
+    measure.emit("resistor_ratio", sawtooth * switched / nodes["switched"])
+    measure.emit("sawtooth_pct", tuner.error_pct(terms["sawtooth"]))
+    measure.emit("resistor_lock_vc_v", nodes["vc"])
     measure.emit("c2_pf", total * 1e12)
     measure.emit("non_mim_pct", 100 * share)
     measure.emit("copy_ratio", measured_ratio)
@@ -325,16 +432,19 @@ def sizes_of(netlist_path, header_path):
     mim, kit_file = kit_mim(header_path)
     try:
         sides = [tuner.mim_capacitance(elements, net, mim) for net in SWITCHED]
+        summing = [tuner.mim_capacitance(elements, net, mim) for net in SUMMING]
         ratio = tuner.width_ratio(tuner.branch(copy, *COPY_BRANCH), tuner.branch(elements, GATES[0], OUTPUTS[0]))
         mims = [tuner.mim_capacitance(top, net, mim) for net in INTEGRATOR2[1:]]
     except tuner.TunerError as error:
         raise measure.MeasureError(f"sizes: {error}") from None
     if mims[0] != mims[1]:
         raise measure.MeasureError(f"integrator 2's MIM differs between its nodes: {mims}")
+    if summing[0] != summing[1]:
+        raise measure.MeasureError(f"the summing nodes' MIM differs between the sides: {summing}")
     print(f"tuner_model: MIM {mim.density * 1e15:.4g} fF/um2 and {mim.edge:.4g} um of edge from {kit_file}",
           flush=True)
     # both sides add into one lock, so the mean of the two C_s counts
-    return elements, {"switched": sum(sides) / 2, "ratio": ratio, "mim_2": mims[0]}
+    return elements, {"switched": sum(sides) / 2, "ratio": ratio, "mim_2": mims[0], "summing_mim": summing[0]}
 
 
 def main(directory):
@@ -343,16 +453,21 @@ def main(directory):
     master = write_cells(directory, elements)
     print(f"tuner_model: master of {len(master)} elements written", flush=True)
 
-    write_params(directory, sizes["switched"])
+    check_nets(elements)
     check_names()
     write_bare_blocks(directory)
+
+    # C_s and the summing node at the lock, for the lock's gm
+    nodes = settle_nodes(lambda gm: run_nodes(directory, gm), sizes)
+    write_params(directory, nodes["gm"], nodes["drains"])
+
     simulate.run(DECK, directory, "tuner_model.log")
     print("tuner_model: simulation done", flush=True)
 
     # the deck finds the lock itself, and its sweeps must agree
-    lock = lock_vc(directory, tuner.master_gm(sizes["switched"]))
+    lock = lock_vc(directory, nodes["gm"])
     try:
-        report(directory, lock, sizes)
+        report(directory, lock, sizes, nodes)
     except ladder.ModelError as error:
         raise measure.MeasureError(f"tuner_model: {error}") from None
 

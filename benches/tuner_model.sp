@@ -1,6 +1,6 @@
 Baycif tuner model testbench at the lock
 
-* Run by benches/tuner_model.py, which writes the master, its dV source, C_s, the target gm and
+* Run by benches/tuner_model.py, which writes the master, its dV source, the lock's gm and
 * integrator blocks without integrator 2's MIM into the run folder. The tuner's parts reach the
 * biases inside xfilter, xfull and xbare by their hierarchical names, which the script checks.
 * The lock search runs in this deck, so that a mismatch sample's master is the same at the
@@ -22,10 +22,11 @@ vvc vcset 0 dc 1.0
 imix inn inp dc 0 ac 1
 xfilter vdd 0 inp inn outp outn vc 0 vdd 0 0 vdd baycif
 
-* dV source on the filter's bias, each reservoir loaded by its switched capacitor
+* dV source on the filter's bias, each reservoir loaded by its switched capacitor, which draws the
+* master's current at the lock
 xdv vdd 0 xfilter.xloops.vcm xfilter.xloops.pbias xfilter.xloops.nbias ra rb tuner_dv
-rswitcheda ra xfilter.xloops.vcm {1 / (switched * switch_hz)}
-rswitchedb rb xfilter.xloops.vcm {1 / (switched * switch_hz)}
+rswitcheda ra xfilter.xloops.vcm {1 / gm_lock}
+rswitchedb rb xfilter.xloops.vcm {1 / gm_lock}
 
 * master on the filter's vc, its gates on the reservoirs or at vcm with a small-signal drive in series
 ega gda xfilter.xloops.vcm ra xfilter.xloops.vcm 1
@@ -60,11 +61,11 @@ vbaren bdn b2n dc 0
 
 * the tuner's load on the bias of each
 xdvfull vddb 0 xfull.vcm xfull.pbias xfull.nbias rafull rbfull tuner_dv
-rswitchedafull rafull xfull.vcm {1 / (switched * switch_hz)}
-rswitchedbfull rbfull xfull.vcm {1 / (switched * switch_hz)}
+rswitchedafull rafull xfull.vcm {1 / gm_lock}
+rswitchedbfull rbfull xfull.vcm {1 / gm_lock}
 xdvbare vddb 0 xbare.vcm xbare.pbias xbare.nbias rabare rbbare tuner_dv
-rswitchedabare rabare xbare.vcm {1 / (switched * switch_hz)}
-rswitchedbbare rbbare xbare.vcm {1 / (switched * switch_hz)}
+rswitchedabare rabare xbare.vcm {1 / gm_lock}
+rswitchedbbare rbbare xbare.vcm {1 / gm_lock}
 
 * slow differential servos that hold integrator 2's DC point in each
 * Each corners at 0.01 Hz and is probed, so that its current comes off the drive. They are a hundred
@@ -89,9 +90,10 @@ set wr_vecnames
 .include $SIGNOFF_DIR/tuner_model_target.ctl
 
 * sweep vc with the master's gates at vcm, then at vcm +- dV, and find where its large-signal
-* gm rises through C_s*f_sw
+* gm rises through the lock's
 * The whole deck is solved at every step, so a coarse sweep over the tuner's range is followed
-* by a fine one around its crossing.
+* by a fine one around its crossing. With its signal the master's drains sit where the tuner's
+* steering switches leave them, and without it at vcm.
 save v(vc) v(ra) v(rb) i(vda) i(vdb)
 alter ega gain=0
 alter egb gain=0
@@ -99,12 +101,14 @@ dc vvc 0.5 1.4 0.05
 let signal_zero = (i(vdb) - i(vda)) / 2
 alter ega gain=1
 alter egb gain=1
+alter vda dc = $&drain_a
+alter vdb dc = $&drain_b
 dc vvc 0.5 1.4 0.05
 let gm_large = ((i(vdb) - i(vda)) / 2 - dc1.signal_zero) / ((v(ra) - v(rb)) / 2)
 let gm_low = gm_large[0]
 let gm_high = vecmax(gm_large)
 if gm_low >= gm_target | gm_high < gm_target
-  echo "error: the master's gm runs $&gm_low to $&gm_high S over vc = 0.5 to 1.4 V, never C_s*f_sw $&gm_target S"
+  echo "error: the master's gm runs $&gm_low to $&gm_high S over vc = 0.5 to 1.4 V, never the lock's $&gm_target S"
   quit 1
 end
 let coarse_vc = -1
@@ -120,11 +124,15 @@ set fine_high = "$&fine_high"
 
 alter ega gain=0
 alter egb gain=0
+alter vda dc = 0
+alter vdb dc = 0
 dc vvc $fine_low $fine_high 0.0025
 wrdata tuner_model_sweep_zero.txt v(vc) v(ra) v(rb) i(vda) i(vdb)
 let signal_zero = (i(vdb) - i(vda)) / 2
 alter ega gain=1
 alter egb gain=1
+alter vda dc = $&drain_a
+alter vdb dc = $&drain_b
 dc vvc $fine_low $fine_high 0.0025
 wrdata tuner_model_sweep_dv.txt v(vc) v(ra) v(rb) i(vda) i(vdb)
 let gm_large = ((i(vdb) - i(vda)) / 2 - dc3.signal_zero) / ((v(ra) - v(rb)) / 2)
@@ -141,6 +149,12 @@ echo "tuner_model: lock at vc $&lock_vc V"
 save v(vc) v(ra) v(rb) v(xfilter.xloops.vcm) i(vda) i(vdb) v(f2p) v(f2n) v(b2p) v(b2n)
 op
 wrdata tuner_model_large.txt v(vc) v(ra) v(rb) v(xfilter.xloops.vcm) i(vda) i(vdb)
+
+* the same with its drains at vcm
+alter vda dc = 0
+alter vdb dc = 0
+op
+wrdata tuner_model_large_vcm.txt v(vc) v(ra) v(rb) v(xfilter.xloops.vcm) i(vda) i(vdb)
 
 * master at vcm, and the held integrators
 alter ega gain=0

@@ -63,6 +63,16 @@ xcsa2 csa vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63 ; second unit
 """
 
 
+TUNER_RUN = TUNER.replace(".ends tuner", """xs2a_n csa ph2 suma vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15
+xs1b_n csb ph1 rb vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15
+xs2b_n csb ph2 sumb vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15
+xsgb_n gb ph1 rb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+xmiss1_rst miss1_cap ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmiss2_rst miss2_cap ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xinv_run_n runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends tuner""")
+
+
 # ideal lock
 
 def test_lock_sets_gm_to_cs_times_fsw():
@@ -337,11 +347,82 @@ def test_no_lock_in_the_sweep_raises(tmp_path):
         tuner_model.lock_vc(str(tmp_path), 26.3e-6)
 
 
-def test_missing_sweep_raises(tmp_path):
+@pytest.mark.parametrize("name", ["tuner_model_sweep_zero.txt", "tuner_model_sweep_dv.txt"])
+def test_missing_sweep_raises(tmp_path, name):
     write_sweeps(tmp_path, lambda vc: 20e-6 + 10e-6 * (vc - 0.5))
-    os.remove(tmp_path / "tuner_model_sweep_zero.txt")
+    os.remove(tmp_path / name)
     with pytest.raises(MeasureError):
         tuner_model.lock_vc(str(tmp_path), 26.3e-6)
+
+
+# node runs
+
+def node_line(vc=0.78, run=1.8, balance=2e-4, drains=(-0.015, 0.015), summing=8.77e-12,
+              switched=(5.583e-12, 5.581e-12)):
+    return (f"ngspice log\ntuner_model_nodes: vc {vc:g} run {run:g} balance {balance:g} drains {drains[0]:g} "
+            f"{drains[1]:g} summing {summing:.6g} switched {switched[0]:.6g} {switched[1]:.6g}\n")
+
+
+def test_node_figures_from_the_log():
+    nodes = tuner_model.node_figures(node_line(), "log", 1.8)
+    print(nodes)
+    assert nodes["switched"] == pytest.approx(5.582e-12, rel=1e-12)
+    assert nodes["drains"] == (-0.015, 0.015)
+    assert (nodes["vc"], nodes["balance"], nodes["summing"]) == (0.78, 2e-4, 8.77e-12)
+
+
+@pytest.mark.parametrize("text", ["", node_line() + node_line(), node_line().replace("8.77e-12", "nan"),
+                                  node_line().replace("8.77e-12", "8.77e-12x"), node_line(run=0.0),
+                                  node_line(balance=0.02), node_line(balance=-0.02), node_line(summing=0.0),
+                                  node_line().replace(" drains -0.015 0.015", "")])
+def test_missing_or_garbled_node_line_raises(text):
+    with pytest.raises(MeasureError):
+        tuner_model.node_figures(text, "log", 1.8)
+
+
+def test_tuner_nets_reached_by_name():
+    tuner_model.check_nets(tuner.instances(TUNER_RUN, "tuner"))
+    with pytest.raises(MeasureError):
+        tuner_model.check_nets(tuner.instances(TUNER_RUN.replace("miss2_cap", "miss_cap"), "tuner"))
+
+
+SIZES = {"switched": 5.48e-12, "summing_mim": 6.76e-12}
+
+
+def test_nodes_settle_where_the_lock_repeats():
+    # a summing node that grows by 0.1 pF per uS of lock gm moves the lock a little on each run
+    resistors = []
+
+    def measure_nodes(gm):
+        resistors.append(1 / gm)
+        return {"vc": 0.78, "balance": 0.0, "drains": (0.0, 0.0), "switched": 5.58e-12,
+                "summing": 8.7e-12 + 0.1e-12 * (gm * 1e6 - 23)}
+
+    nodes = tuner_model.settle_nodes(measure_nodes, SIZES)
+    print(f"{len(resistors)} runs, resistors {[round(r) for r in resistors]} Ohm")
+    assert 2 <= len(resistors) <= tuner_model.NODE_PASSES
+    assert nodes["gm"] == pytest.approx(tuner.locked_gm(5.58e-12, nodes["summing"]), rel=1e-12)
+    assert 1 / resistors[-1] == pytest.approx(nodes["gm"], rel=tuner_model.NODE_TOLERANCE)
+
+
+def test_nodes_that_never_settle_raise():
+    runs_made = []
+
+    def measure_nodes(gm):
+        runs_made.append(gm)
+        summing = 8e-12 if len(runs_made) % 2 else 12e-12
+        return {"vc": 0.78, "balance": 0.0, "drains": (0.0, 0.0), "switched": 5.58e-12, "summing": summing}
+
+    with pytest.raises(MeasureError):
+        tuner_model.settle_nodes(measure_nodes, SIZES)
+    assert len(runs_made) == tuner_model.NODE_PASSES
+
+
+@pytest.mark.parametrize("nodes", [{"switched": 5.4e-12, "summing": 8.7e-12},
+                                   {"switched": 5.58e-12, "summing": 6.7e-12}])
+def test_a_node_below_its_mim_raises(nodes):
+    with pytest.raises(MeasureError):
+        tuner_model.settle_nodes(lambda gm: dict(nodes, vc=0.78, balance=0.0, drains=(0.0, 0.0)), SIZES)
 
 
 def test_bare_blocks_lose_integrator_2s_mim_only(tmp_path):
