@@ -303,9 +303,11 @@ the block offsets.
 
 `model/tuner.py` predicts the cutoff that the automatic tuner will hold, from the sizes in the
 netlists and a few figures of transistor runs. The loop settles where each side of the master
-passes as much current as its switched capacitor, gm*dV = C_s*dV*f_sw, so the master's
-transconductance is C_s*f_sw. f_sw is the 19.2 MHz `clk` divided by clkgen's four states, 4.8 MHz.
-A unit copy is N times as wide as the master (N = 4), so integrator 2 runs at
+passes as much current as its switched capacitor moves. f_sw is the 19.2 MHz `clk` divided by
+clkgen's four states (ph1, dead, ph2, dead), 4.8 MHz, and each state lasts one clock period, 52.08 ns
+of the 208.33 ns cycle. If the summing nodes stayed at `vcm`, each ph2 would move C_s*dV and the
+master would lock at gm = C_s*f_sw. A unit copy is N times as wide as the master (N = 4), so
+integrator 2 would run at
 
     f_u2 = N * C_s * f_sw / (2*pi*C2)
 
@@ -324,71 +326,127 @@ the kit's cap parameter file of its corner.
 | high | 2.23 fF/um2 | 0.245 um |
 | low | 1.78 fF/um2 | 0.055 um |
 
+#### Sawtooth on the summing nodes
+
+The summing nodes do not stay at `vcm`. Take one side, with C_s charged to dV above `vcm` and a
+summing node of capacitance C_p. Each ph2 shares the charge of the two, and the master's current I
+then drains both for ph2, a share d = 1/4 of the cycle T, and the summing node alone for the other
+three states. C_s leaves at V2, the summing node's level at the end of ph2, so the charge balance is
+
+    I*T = C_s*(dV - V2)
+
+The loop amplifier integrates continuously, so it holds the cycle average of each summing node at
+`vcm`, not V2. Over the two linear ramps the average lies below V2 by
+
+    I*T*((1 - d)^2/(2*C_p) - d^2/(2*(C_s + C_p))) = k*(dV - V2)
+    k = C_s*((1 - d)^2/(2*C_p) - d^2/(2*(C_s + C_p)))
+
+An average of `vcm` puts V2 at k*dV/(1 + k) above it, and the master locks at
+
+    gm = C_s*f_sw/(1 + k)
+
+as if each switched capacitor were a resistor of (1 + k)/(C_s*f_sw). `sawtooth_ratio` gives 1 + k
+(81/64 for C_p = C_s), and the cutoff falls by the factor 1/(1 + k). C_s and C_p count the whole
+capacitance of each node. C_s is its seven 19.63 um MIM units and the junctions of its four
+switches. C_p is the 58 um square MIM on the summing node, the ph2 switches, the master's drain
+behind the steering switch, and the loop amplifier's input pair behind its input switch. The
+model takes the MIM from the netlist and the kit, and the bench measures the rest.
+
+The tuner bench gives the same ratio from transistors as `rsc_ratio`: it replaces each switched
+capacitor by a resistor and reports the one that balances the loop amplifier at the `vc` where its
+transient settles, over 1/(C_s*f_sw) with C_s the MIM alone. The table compares it with the
+model's ratio on the same terms, (1 + k) times C_s's MIM over its whole capacitance. The model's
+figures come from the `tuner_model` runs and the transistors' from the `tuner` runs at the same
+corners, both on the schematics. At ff_cold the tuner bench's search stops at the lower clamp, so
+that column gives the resistor found by bisecting the same opened loop to 1 ppm.
+
+| resistor ratio | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| C_s and C_p as MIM alone (model) | 1.2138 | 1.2152 | 1.2152 | 1.2124 | 1.2124 |
+| C_s and C_p measured (model) | 1.1450 | 1.1641 | 1.1522 | 1.1383 | 1.1397 |
+| `rsc_ratio` (tuner bench) | 1.1434 | 1.1593 | 1.1461 | 1.1365 | 1.1369 |
+| model against tuner bench | +0.14% | +0.41% | +0.53% | +0.15% | +0.25% |
+
+The MIM alone leaves the ratio 5% to 7% high, because the switches and the amplifier make 15% to
+25% of the summing node's capacitance. With the measured nodes the closed form reads 0.1% to 0.5%
+high at every corner. It takes each summing node as one capacitance read at f_sw, although the part
+behind the amplifier's input switch follows each ph2 step with a delay.
+
+#### Error terms
+
 The cutoff in auto mode is the ideal lock times one factor for each error term, and each factor is
 a function of `model/tuner.py`. You give each term its input from a transistor run.
 
 | term | factor on the cutoff | input |
 |---|---|---|
+| sawtooth | 1/(1 + k) | C_s and the summing node's capacitance, each with its switches and the circuits behind them |
+| charge per cycle | 1 + e | the relative error of the charge that each phase moves against C_s*dV, from the switches' junctions on C_s, incomplete settling and charge injection |
 | master offset | 1 - I_os/(gm*dV) | the master's output offset current per side, positive along its signal |
 | amplifier offset | 1 - V_os/(2*dV) | the loop amplifier's differential input offset, positive when it balances with the summing node of the side above `vcm` higher |
-| charge per cycle | 1 + e | the relative error of the charge that each phase moves against C_s*dV (incomplete settling, charge injection) |
+| steering drop | gm_vcm/gm_drains | the master's gm over +-dV with its drains at `vcm`, over its gm with its drains where the steering switches' drop leaves them |
 | non-MIM share | 1 - s | the share of integrator 2's capacitance that is not MIM (gates, junctions, wiring) |
-| large signal | gm_small/gm_large | the master's small-signal gm, which the copies follow, over its gm over +-dV, which the loop locks |
+| large signal | gm_small/gm_vcm | the master's small-signal gm, which the copies follow, over its gm over +-dV with its drains at `vcm` |
 | copy ratio | (gm_copy/gm_master)/N | a unit copy's gm over the master's at the same `vc`, against the width ratio |
 | ladder | f_filter/f_ladder | the transistor filter's cutoff over the ideal ladder's at the same f_u2 |
 
 Each summing node takes half of the amplifier's offset, so 1 mV of differential offset moves the
-cutoff by 0.5% at dV = 100 mV. The first five terms are those of the plan, and the last two
-carry the cutoff from the master's lock to the filter itself.
+cutoff by 0.5% at dV = 100 mV. The last two terms carry the cutoff from the master's lock to the
+filter itself.
 
-The `tuner_model` bench (`benches/tuner_model.py` and `benches/tuner_model.sp`) measures the terms
-that need transistors at one corner. It builds the master and its dV source from the tuner cell of
-the netlist, loads each reservoir with 1/(C_s*f_sw), and puts them on the filter's own bias. It
-sweeps `vc` until the master's large-signal gm rises through C_s*f_sw, and at that `vc` it reads
-the master's gm both ways, integrator 2's capacitance with and without its MIM (the integrator
-block circuit, integrator 2 held by a servo), the gm of a unit copy on integrator 2, and the
-transistor filter's cutoff. The amplifier offset and the charge per cycle belong to the tuner's
-own block bench, which is not written yet, so the bench counts them as one. The bench is not in
-signoff/baycif.toml yet, so you run it from a configuration of your own under build/:
+#### Tuner model bench
 
-```toml
-include = "signoff/baycif.toml"
-name = "tuner_model"
+The `tuner_model` bench (`benches/tuner_model.py`, `benches/tuner_model_nodes.sp` and
+`benches/tuner_model.sp`) measures the terms that need transistors at one corner, in two steps.
 
-[[bench]]
-name = "tuner_model"
-cell = ["bias", "integrator", "replica", "copy", "halfcopy", "cmfb", "integrator1", "tuner"]
-command = "python3 benches/tuner_model.py"
-```
+The node run takes the tuner cell of the netlist in auto mode with its phases stopped, its
+missing-clock capacitors held empty, and each switched capacitor replaced by a resistor from its
+reservoir to its summing node. The tuner's own loop then locks at DC where the master draws the
+resistors' current. At that lock the run reads C_s and the summing node at f_sw, the difference of
+the summing nodes (the amplifier's offset) and the master's drain levels. The resistor is the one
+of the lock that these nodes give, so the bench repeats the run with the new resistor until the
+lock's gm repeats within 0.01%, which takes two or three runs. The run stops with an error
+if the tuner is not running or its summing nodes stand 3 mV or more apart.
 
-`signoff sim build/tuner_model.toml tuner_model --corner tt --schematic` takes about 25 s on one
-thread, and `--samples 30` draws the mismatch. The table gives its figures at each corner for the
-first cut of the tuner (C_s of seven MIM units a side) on the schematics. The cutoff row comes from
-the model, the rest from the transistors, and the last column from the 30 samples at tt.
+The lock run builds the master and its dV source from the tuner cell, loads each reservoir with the
+lock's resistor, and puts them on the filter's own bias. It sweeps `vc` until the master's
+large-signal gm, with its drains at the node run's levels, rises through the lock's gm. At that
+`vc` it reads the master's gm three ways, integrator 2's capacitance with and without its MIM (the
+integrator block circuit, integrator 2 held by a servo), the gm of a unit copy on integrator 2,
+and the transistor filter's cutoff. The settling and charge injection of each phase belong to the
+tuner bench (`charge_err_pct`, 0.02% to 0.31%), so this bench counts them as zero.
 
-| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | 30 samples at tt |
-|---|---|---|---|---|---|---|
-| lock `vc` | 0.858 V | 0.894 V | no lock | 0.723 V | 0.811 V | sigma 3.7 mV |
-| dV | 119 mV | 114 mV | | 141 mV | 122 mV | sigma 1.9 mV |
-| C_s | 5.48 pF | 6.17 pF | | 4.83 pF | 4.83 pF | |
-| large signal | +3.47% | +4.76% | | +4.81% | +2.49% | sigma 0.14% |
-| non-MIM share of C2 | 24.3% | 23.1% | | 23.8% | 25.7% | sigma 0.11% |
-| copy ratio | 3.955 | 3.969 | | 3.954 | 3.947 | sigma 0.023 |
-| ladder | +2.92% | +2.51% | | +1.36% | +3.27% | sigma 0.65% |
-| master offset | 0 | 0 | | 0 | 0 | sigma 0.89% |
-| ideal lock | 3.059 MHz | 3.078 MHz | | 3.041 MHz | 3.041 MHz | |
-| cutoff in auto mode (model) | 2.439 MHz | 2.522 MHz | | 2.433 MHz | 2.359 MHz | sigma 0.93% |
+`signoff sim signoff/baycif.toml tuner_model --corner tt` takes about 2 minutes on one thread, and
+`--samples 30` draws the mismatch, the tuner cell of the node run included. The table gives its
+figures at each corner for the tuner of seven MIM units of C_s a side, on the schematics. The
+terms come from the transistors and the model, the last rows from the `tuner` runs at the same
+corners.
 
-The non-MIM share is the largest term. It is systematic, and the size of C_s is meant to absorb
-it. With the first cut's C_s the tuner holds 2.44 MHz at tt, 16% high, and at ss_hot the master
-reaches only 28.7 uS at `vc` = 1.4 V against the 29.6 uS of C_s*f_sw, so the loop would rest on
-its upper clamp. About 4.7 pF a side would set 2.1 MHz at tt. What C_s cannot absorb is the spread
-over the corners, 2.36 MHz to 2.52 MHz (-3.3% to +3.4% about the mean of the four that lock). The
-large-signal term (2.5% to 4.8%, against the plan's 0.3%), the non-MIM share (23.1% to 25.7%) and
-the ladder term (1.4% to 3.3%) make most of it. The large-signal term falls with the square of dV,
-while the offset terms grow as dV falls. In mismatch, the master's offset dominates. The copy
-ratio and the ladder term are read on different instances of the copies, so their mismatch
-cancels in the product.
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| lock `vc` (model) | 0.7805 V | 0.8088 V | 1.0806 V | 0.6987 V | 0.7327 V |
+| dV | 124.7 mV | 119.6 mV | 104.8 mV | 146.2 mV | 128.2 mV |
+| C_s, MIM and with its switches | 5.48, 5.58 pF | 6.17, 6.28 pF | 6.17, 6.28 pF | 4.83, 4.92 pF | 4.83, 4.92 pF |
+| summing node, MIM and whole | 6.76, 8.77 pF | 7.57, 8.90 pF | 7.57, 9.48 pF | 6.00, 8.03 pF | 6.00, 7.95 pF |
+| sawtooth | -14.31% | -15.65% | -14.81% | -13.83% | -13.96% |
+| charge per cycle | +1.91% | +1.84% | +1.88% | +1.95% | +1.99% |
+| non-MIM share of C2 | 23.6% | 22.2% | 24.2% | 23.5% | 25.2% |
+| large signal | +3.41% | +4.31% | +2.45% | +4.32% | +2.61% |
+| amplifier offset | 0.21 mV, -0.08% | 0.25 mV, -0.10% | -0.32 mV, +0.15% | 0.38 mV, -0.13% | 0.24 mV, -0.10% |
+| steering drop | +0.03% | +0.19% | +0.08% | +0.01% | +0.01% |
+| copy ratio | 3.954 | 3.958 | 3.960 | 3.958 | 3.950 |
+| ladder | +1.38% | +1.03% | +2.84% | -0.07% | +1.66% |
+| ideal lock | 3.059 MHz | 3.078 MHz | 3.078 MHz | 3.041 MHz | 3.041 MHz |
+| cutoff in auto mode (model) | 2.1135 MHz | 2.1481 MHz | 2.1158 MHz | 2.1063 MHz | 2.0544 MHz |
+| settled `vc` (tuner bench) | 0.7808 V | 0.8103 V | 1.0937 V | 0.6990 V | 0.7335 V |
+| cutoff at the settled `vc` (tuner bench) | 2.1166 MHz | 2.1592 MHz | 2.1291 MHz | 2.1136 MHz | 2.0596 MHz |
+| model against tuner bench | -0.15% | -0.52% | -0.62% | -0.34% | -0.25% |
+
+The model follows the transistor tuner within 0.62% at every corner, and it reads low at each.
+The sawtooth ratio's error above makes 0.15% to 0.53% of it. The sawtooth and the non-MIM share of C2 are the largest
+terms. Both are systematic and largely cancel in the sizing of C_s, so the tuner holds 2.05 MHz to
+2.16 MHz over the corners. What C_s cannot absorb is their spread together with the large-signal
+term (2.5% to 4.3%) and the ladder term (-0.1% to 2.8%). The large-signal term falls with the
+square of dV, while the offset terms grow as dV falls.
 
 ## Datasheet
 
