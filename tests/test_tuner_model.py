@@ -63,6 +63,16 @@ xcsa2 csa vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63 ; second unit
 """
 
 
+TUNER_RUN = TUNER.replace(".ends tuner", """xs2a_n csa ph2 suma vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15
+xs1b_n csb ph1 rb vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15
+xs2b_n csb ph2 sumb vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15
+xsgb_n gb ph1 rb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+xmiss1_rst miss1_cap ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmiss2_rst miss2_cap ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xinv_run_n runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends tuner""")
+
+
 # ideal lock
 
 def test_lock_sets_gm_to_cs_times_fsw():
@@ -177,9 +187,91 @@ def test_large_signal_gm_below_small_signal_raises_the_cutoff(small, large, expe
     assert tuner.large_signal_term(small, large) == pytest.approx(expected, rel=1e-12)
 
 
+@pytest.mark.parametrize("at_vcm, past, expected", [(23.0e-6, 22.9e-6, 230 / 229), (22.9e-6, 23.0e-6, 229 / 230)])
+def test_steering_drop_lowers_the_master_and_raises_the_cutoff(at_vcm, past, expected):
+    assert tuner.steering_term(at_vcm, past) == pytest.approx(expected, rel=1e-12)
+
+
 def test_copy_ratio_and_ladder_terms():
     assert tuner.copy_ratio_term(3.96, 4.0) == pytest.approx(0.99, rel=1e-12)
     assert tuner.ladder_term(2.2e6, 2.0e6) == pytest.approx(1.1, rel=1e-12)
+
+
+# sawtooth on the summing nodes
+
+def stepped_lock(switched, summing, dv=0.1, steps=100, cycles=60, halvings=50):
+    """Master current that holds a summing node's cycle average at zero, found by stepping the cycle.
+
+    Each cycle shares C_s, charged to dV, with the summing node through ph2, drains both for ph2
+    and the summing node alone for the three phases after it, and a search on the current sets
+    the average of the last cycle to zero.
+    """
+    cycle = 1 / tuner.SWITCH_HZ
+    step = cycle / (tuner.PHASE_STATES * steps)
+
+    def last_average(current):
+        level = 0.0
+        for _ in range(cycles):
+            level = (switched * dv + summing * level) / (switched + summing)
+            drop = np.concatenate([np.full(steps, current * step / (switched + summing)),
+                                   np.full(3 * steps, current * step / summing)])
+            levels = level - np.cumsum(drop) + drop / 2
+            level -= drop.sum()
+        return levels.mean()
+
+    low, high = 0.0, 2 * switched * dv / cycle
+    for _ in range(halvings):
+        middle = (low + high) / 2
+        if last_average(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+@pytest.mark.parametrize("switched, summing, expected", [(1.0, 1.0, 81 / 64), (1.0, 3.0, 139 / 128),
+                                                         (5e-12, 5e-12, 81 / 64)])
+def test_sawtooth_ratio_by_hand(switched, summing, expected):
+    # equal capacitors, a quarter cycle of ph2: k = (9/16)/2 - (1/16)/4 = 17/64
+    found = tuner.sawtooth_ratio(switched, summing)
+    print(f"C_s {switched:g}, C_p {summing:g}: ratio {found:.6f}")
+    assert found == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("switched, summing", [(5.58e-12, 8.74e-12), (5e-12, 5e-12), (6.2e-12, 20e-12)])
+def test_sawtooth_ratio_matches_the_stepped_cycle(switched, summing):
+    current = stepped_lock(switched, summing)
+    stepped = switched * tuner.SWITCH_HZ * 0.1 / current
+    print(f"C_s {switched * 1e12:g} pF, C_p {summing * 1e12:g} pF: stepped {stepped:.5f}, "
+          f"closed form {tuner.sawtooth_ratio(switched, summing):.5f}")
+    assert stepped == pytest.approx(tuner.sawtooth_ratio(switched, summing), rel=1e-4)
+
+
+def test_sawtooth_fades_with_a_large_summing_node():
+    ratios = [tuner.sawtooth_ratio(5e-12, summing) for summing in (5e-12, 10e-12, 100e-12, 1e-6)]
+    print(f"ratios {ratios}")
+    assert ratios == sorted(ratios, reverse=True)
+    assert ratios[-1] == pytest.approx(1, abs=1e-5)
+
+
+def test_lock_lowers_gm_by_the_sawtooth_ratio():
+    ratio = tuner.sawtooth_ratio(SWITCHED, 2 * SWITCHED)
+    assert tuner.locked_gm(SWITCHED, 2 * SWITCHED) == pytest.approx(GM_MASTER / ratio, rel=1e-12)
+    assert tuner.sawtooth_term(ratio) == pytest.approx(1 / ratio, rel=1e-12)
+
+
+@pytest.mark.parametrize("call", [lambda: tuner.sawtooth_ratio(math.nan, 8e-12),
+                                  lambda: tuner.sawtooth_ratio(5e-12, None),
+                                  lambda: tuner.sawtooth_ratio(5e-12, -8e-12),
+                                  lambda: tuner.sawtooth_ratio(5e-12, "8e-12"),
+                                  lambda: tuner.sawtooth_ratio(5e-12, 8e-12, phase=0.0),
+                                  lambda: tuner.sawtooth_ratio(5e-12, 8e-12, phase=2e-7, cycle=2e-7),
+                                  lambda: tuner.locked_gm(0.0, 8e-12),
+                                  lambda: tuner.sawtooth_term(0.0),
+                                  lambda: tuner.sawtooth_term(math.inf)])
+def test_sawtooth_rejects_a_missing_or_garbled_input(call):
+    with pytest.raises(TunerError):
+        call()
 
 
 def test_predicted_cutoff_is_the_ideal_times_every_term():
@@ -190,7 +282,9 @@ def test_predicted_cutoff_is_the_ideal_times_every_term():
 
 
 @pytest.mark.parametrize("terms, worst", [({"a": 0.98, "b": 1.03}, "b"), ({"b": 1.03, "a": 0.98}, "b"),
-                                          ({"a": 0.96, "b": 1.03}, "a"), ({"b": 1.03, "a": 0.96}, "a")])
+                                          ({"a": 0.96, "b": 1.03}, "a"), ({"b": 1.03, "a": 0.96}, "a"),
+                                          ({"sawtooth": 0.87, "non-MIM share": 0.75}, "non-MIM share"),
+                                          ({"non-MIM share": 0.75, "sawtooth": 0.87}, "non-MIM share")])
 def test_dominant_term_in_either_order(terms, worst):
     assert tuner.dominant(terms) == worst
 
@@ -202,6 +296,8 @@ def test_dominant_term_in_either_order(terms, worst):
                                   lambda: tuner.non_mim_term(1.0),
                                   lambda: tuner.non_mim_term(-0.1),
                                   lambda: tuner.large_signal_term(27e-6, math.inf),
+                                  lambda: tuner.steering_term(23e-6, 0.0),
+                                  lambda: tuner.steering_term(None, 23e-6),
                                   lambda: tuner.predicted_cutoff(3e6, {}),
                                   lambda: tuner.predicted_cutoff(3e6, {"a": 0.0}),
                                   lambda: tuner.dominant({}),
@@ -251,11 +347,82 @@ def test_no_lock_in_the_sweep_raises(tmp_path):
         tuner_model.lock_vc(str(tmp_path), 26.3e-6)
 
 
-def test_missing_sweep_raises(tmp_path):
+@pytest.mark.parametrize("name", ["tuner_model_sweep_zero.txt", "tuner_model_sweep_dv.txt"])
+def test_missing_sweep_raises(tmp_path, name):
     write_sweeps(tmp_path, lambda vc: 20e-6 + 10e-6 * (vc - 0.5))
-    os.remove(tmp_path / "tuner_model_sweep_zero.txt")
+    os.remove(tmp_path / name)
     with pytest.raises(MeasureError):
         tuner_model.lock_vc(str(tmp_path), 26.3e-6)
+
+
+# node runs
+
+def node_line(vc=0.78, run=1.8, balance=2e-4, drains=(-0.015, 0.015), summing=8.77e-12,
+              switched=(5.583e-12, 5.581e-12)):
+    return (f"ngspice log\ntuner_model_nodes: vc {vc:g} run {run:g} balance {balance:g} drains {drains[0]:g} "
+            f"{drains[1]:g} summing {summing:.6g} switched {switched[0]:.6g} {switched[1]:.6g}\n")
+
+
+def test_node_figures_from_the_log():
+    nodes = tuner_model.node_figures(node_line(), "log", 1.8)
+    print(nodes)
+    assert nodes["switched"] == pytest.approx(5.582e-12, rel=1e-12)
+    assert nodes["drains"] == (-0.015, 0.015)
+    assert (nodes["vc"], nodes["balance"], nodes["summing"]) == (0.78, 2e-4, 8.77e-12)
+
+
+@pytest.mark.parametrize("text", ["", node_line() + node_line(), node_line().replace("8.77e-12", "nan"),
+                                  node_line().replace("8.77e-12", "8.77e-12x"), node_line(run=0.0),
+                                  node_line(balance=0.02), node_line(balance=-0.02), node_line(summing=0.0),
+                                  node_line().replace(" drains -0.015 0.015", "")])
+def test_missing_or_garbled_node_line_raises(text):
+    with pytest.raises(MeasureError):
+        tuner_model.node_figures(text, "log", 1.8)
+
+
+def test_tuner_nets_reached_by_name():
+    tuner_model.check_nets(tuner.instances(TUNER_RUN, "tuner"))
+    with pytest.raises(MeasureError):
+        tuner_model.check_nets(tuner.instances(TUNER_RUN.replace("miss2_cap", "miss_cap"), "tuner"))
+
+
+SIZES = {"switched": 5.48e-12, "summing_mim": 6.76e-12}
+
+
+def test_nodes_settle_where_the_lock_repeats():
+    # a summing node that grows by 0.1 pF per uS of lock gm moves the lock a little on each run
+    resistors = []
+
+    def measure_nodes(gm):
+        resistors.append(1 / gm)
+        return {"vc": 0.78, "balance": 0.0, "drains": (0.0, 0.0), "switched": 5.58e-12,
+                "summing": 8.7e-12 + 0.1e-12 * (gm * 1e6 - 23)}
+
+    nodes = tuner_model.settle_nodes(measure_nodes, SIZES)
+    print(f"{len(resistors)} runs, resistors {[round(r) for r in resistors]} Ohm")
+    assert 2 <= len(resistors) <= tuner_model.NODE_PASSES
+    assert nodes["gm"] == pytest.approx(tuner.locked_gm(5.58e-12, nodes["summing"]), rel=1e-12)
+    assert 1 / resistors[-1] == pytest.approx(nodes["gm"], rel=tuner_model.NODE_TOLERANCE)
+
+
+def test_nodes_that_never_settle_raise():
+    runs_made = []
+
+    def measure_nodes(gm):
+        runs_made.append(gm)
+        summing = 8e-12 if len(runs_made) % 2 else 12e-12
+        return {"vc": 0.78, "balance": 0.0, "drains": (0.0, 0.0), "switched": 5.58e-12, "summing": summing}
+
+    with pytest.raises(MeasureError):
+        tuner_model.settle_nodes(measure_nodes, SIZES)
+    assert len(runs_made) == tuner_model.NODE_PASSES
+
+
+@pytest.mark.parametrize("nodes", [{"switched": 5.4e-12, "summing": 8.7e-12},
+                                   {"switched": 5.58e-12, "summing": 6.7e-12}])
+def test_a_node_below_its_mim_raises(nodes):
+    with pytest.raises(MeasureError):
+        tuner_model.settle_nodes(lambda gm: dict(nodes, vc=0.78, balance=0.0, drains=(0.0, 0.0)), SIZES)
 
 
 def test_bare_blocks_lose_integrator_2s_mim_only(tmp_path):
