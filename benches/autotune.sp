@@ -41,7 +41,7 @@ save v(vc) v(supply) v(vdd) v(rst_n) v(outp) v(outn)
 
 * Keep the figures in the const plot, which every later analysis can read.
 setplot const
-let run_time = 100e-6
+let run_time = 150e-6
 let target = 2.1e6
 let vc_settled = 0
 let settle_us = 0

@@ -26,8 +26,8 @@ OUTPUTS = ("da", "db")
 SWITCHED = ("csa", "csb")
 SUMMING = ("suma", "sumb")
 NODE_NETS = ("ga", "gb", "ra", "rb", *OUTPUTS, *SWITCHED, *SUMMING, "miss1_cap", "miss2_cap", "run")
-DV_PREFIX = "xdv_"
-DV_PORTS = ("vdd", "vss", "vcm", "pbias_on", "nbias_on", "ra", "rb")
+DV_PREFIXES = ("xdv_", "xpt_")
+DV_PORTS = ("vdd", "vss", "vcm_tuner", "pbias_on", "nbias_on", "ra", "rb", "auto")
 TUNER_PORTS = ("vdd", "vss", "vcm", "nbias", "pbias", "ph1", "ph2", "hold", "rst_n", "auto", "vc")
 
 # the unit copy's branch and integrator 2's nodes in the top level and the blocks
@@ -85,11 +85,11 @@ def closed_group(elements, members, ports):
 
 
 def write_cells(directory, elements):
-    """The master and the dV source as subcircuits of their own, with the tuner's sizes."""
+    """The master and the dV source with its PTAT core as subcircuits of their own, with the tuner's sizes."""
     master = master_elements(elements)
-    source = [element for element in elements if element.name.startswith(DV_PREFIX)]
-    if not source:
-        raise measure.MeasureError(f"the tuner has no dV source ({DV_PREFIX}*)")
+    source = [element for element in elements if element.name.startswith(DV_PREFIXES)]
+    if not any(element.name.startswith(DV_PREFIXES[0]) for element in source):
+        raise measure.MeasureError(f"the tuner has no dV source ({DV_PREFIXES[0]}*)")
     closed_group(elements, source, DV_PORTS)
     with open(os.path.join(directory, "tuner_master.spice"), "w") as handle:
         handle.write("* master and dV source of the tuner, written by benches/tuner_model.py\n")

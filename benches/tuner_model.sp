@@ -25,7 +25,7 @@ xfilter vdd 0 inp inn outp outn vc auto rst_n ph1 ph2 hold baycif
 
 * dV source on the filter's bias, each reservoir loaded by its switched capacitor, which draws the
 * master's current at the lock
-xdv vdd 0 xfilter.xloops.vcm xfilter.xloops.pbias xfilter.xloops.nbias ra rb tuner_dv
+xdv vdd 0 xfilter.xloops.vcm xfilter.xloops.pbias xfilter.xloops.nbias ra rb vdd tuner_dv
 rswitcheda ra xfilter.xloops.vcm {1 / gm_lock}
 rswitchedb rb xfilter.xloops.vcm {1 / gm_lock}
 
@@ -61,10 +61,10 @@ vbarep bdp b2p dc 0
 vbaren bdn b2n dc 0
 
 * the tuner's load on the bias of each
-xdvfull vddb 0 xfull.vcm xfull.pbias xfull.nbias rafull rbfull tuner_dv
+xdvfull vddb 0 xfull.vcm xfull.pbias xfull.nbias rafull rbfull vddb tuner_dv
 rswitchedafull rafull xfull.vcm {1 / gm_lock}
 rswitchedbfull rbfull xfull.vcm {1 / gm_lock}
-xdvbare vddb 0 xbare.vcm xbare.pbias xbare.nbias rabare rbbare tuner_dv
+xdvbare vddb 0 xbare.vcm xbare.pbias xbare.nbias rabare rbbare vddb tuner_dv
 rswitchedabare rabare xbare.vcm {1 / gm_lock}
 rswitchedbbare rbbare xbare.vcm {1 / gm_lock}
 

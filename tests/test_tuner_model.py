@@ -53,8 +53,10 @@ xpb db cpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8
 xqd cpm cpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8
 * the steering switch on da stays outside the master
 xsta_p da runb suma vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-xdv_src ra pbias_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.6 l=8
-xdv_ra ra vcm vss sky130_fd_pr__res_high_po w=0.69 l=86
+xdv_src ra pt_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8
+xdv_ra ra vcm_tuner vss sky130_fd_pr__res_high_po w=0.69 l=43
+xpt_p2 pt_b pt_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8
+xpt_off pt_b auto vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xs1a_n csa ph1 ra vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 xcsa1 csa vss sky130_fd_pr__cap_mim_m3_1 w=19.63
 + l=19.63
@@ -145,7 +147,7 @@ def test_a_master_that_is_no_scaled_copy_raises(change):
         tuner.width_ratio(tuner.branch(tuner.instances(COPY, "copy"), "xp", "outp"), tuner.branch(elements, "ga", "da"))
 
 
-@pytest.mark.parametrize("text, cell", [(TUNER, "copy"), (TUNER.replace("w=13.6", "w=13.6u"), "tuner"),
+@pytest.mark.parametrize("text, cell", [(TUNER, "copy"), (TUNER.replace("w=40 l=8", "w=40u l=8"), "tuner"),
                                         (TUNER.replace(".ends tuner", ""), "tuner")])
 def test_missing_or_garbled_netlist_raises(text, cell):
     with pytest.raises(TunerError):
@@ -318,10 +320,10 @@ def test_master_grows_from_its_pairs_and_stops_at_its_outputs():
 
 def test_dv_source_must_be_closed():
     elements = tuner.instances(TUNER, "tuner")
-    source = [element for element in elements if element.name.startswith("xdv_")]
+    source = [element for element in elements if element.name.startswith(("xdv_", "xpt_"))]
     tuner_model.closed_group(elements, source, tuner_model.DV_PORTS)
     with pytest.raises(MeasureError):
-        tuner_model.closed_group(elements, source, ("vdd", "vss", "vcm", "pbias_on", "nbias_on"))
+        tuner_model.closed_group(elements, source, ("vdd", "vss", "vcm_tuner", "auto"))
 
 
 def write_sweeps(directory, gm_of_vc, dv=0.12):
