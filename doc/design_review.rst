@@ -334,8 +334,8 @@ and the fast process with cold, where mobility and threshold no longer partly ca
        and 27 C, gave 2.46 MHz at -20 C and 1.80 MHz at 85 C.
      - serious
      - The automatic tuner locks a master copy to a switched MIM capacitor at the reference
-       clock. In auto mode the tuner's block reads +0.19%, +0.03% and -0.10% at -20 C, 27 C and
-       85 C at tt, where the cutoff at the fixed vc moves by +14% and -11%.
+       clock. In auto mode the whole filter reads -0.07%, -0.18% and +0.02% against 2.1 MHz at
+       -20 C, 27 C and 85 C at tt, where the cutoff at a fixed vc moves by +12% and -12%.
      - ``make records`` (doc/records.rst), ``make drift`` (doc/drift.rst), rows
        ``tuner_cutoff`` and ``autotune_cutoff`` at the five corners.
    * - TR-3
@@ -382,7 +382,7 @@ is described in the README. The figures below come from ``signoff sim signoff/ba
      - serious
      - A ripple filter of 12 kOhm res_high_po into 10 pF of MIM and the filter's own load on vc.
        With the output stage's resistance its pole sits near 170 kHz. The reference spur reads
-       -79.4 dBc at ff_cold, the steepest corner.
+       -76.6 dBc at ff_cold, the steepest corner.
      - rows ``reference_spur`` (ff_cold) and ``tuner_margin`` (ff_cold, ss_hot),
        ``autotune_settling`` at the five corners.
    * - AR-2
@@ -398,9 +398,9 @@ is described in the README. The figures below come from ``signoff sim signoff/ba
      - Offsets do not cancel, and a master at dV = 50 mV alone spreads the cutoff by 1.76%
        sigma.
      - serious
-     - dV is 119 mV per side at 27 C and at least 100 mV at -20 C, from a PTAT core. The
+     - dV is 105 mV per side at ss_cold to 174 mV at ff_hot, from a PTAT core. The
        integrator's pair has 480 um2 of gate and an output stage at the mirror's density.
-       The master's large-signal gm over +-dV is 3.5% below its small-signal gm at tt, not within
+       The master's large-signal gm over +-dV is 4.1% below its small-signal gm at tt, not within
        0.3%: with the copy's devices that share only falls as dV^2, so dV is kept PTAT, which
        holds the share over temperature. The tuner model carries it as a term.
      - row ``tuner_cutoff_mismatch`` (30 samples at tt), ``tuner_model`` bench.
@@ -408,8 +408,8 @@ is described in the README. The figures below come from ``signoff sim signoff/ba
      - Regular transmission gates at ss_cold and 1.62 V move only part of C_s*dV in 52 ns.
      - serious
      - A quarter-width master, C_s of seven units (5.5 pF at tt), LVT transmission gates, dV on
-       20 pF reservoirs that the master's gates sample. The charge per phase is within 0.08% at
-       ss_hot but 0.26% at ss_cold, where the master's current still flows through the ph2
+       20 pF reservoirs that the master's gates sample. The charge per phase is within 0.085% at
+       ss_hot but 0.29% at ss_cold, where the master's current still flows through the ph2
        switches at the end of the phase (doc/failures.rst, "Charge per cycle at ss_cold").
      - row ``tuner_charge`` (ss_cold and ss_hot), open at ss_cold in ``signoff/pending``.
    * - AR-5
@@ -423,10 +423,10 @@ is described in the README. The figures below come from ``signoff sim signoff/ba
      - minor
      - The ``tuner`` bench holds ph1 closed, replaces each switched capacitor by the resistor
        that balances the integrator at the transient's vc, holds vc there and breaks the loop at
-       vc. Both figures are labelled as estimates. The crossover runs from 7 kHz at ss_hot to
-       37 kHz at ff_cold, with at least 57 deg of margin. The vc noise adds less than 0.01 nA
+       vc. Both figures are labelled as estimates. The crossover runs from 10 kHz at ss_hot to
+       44 kHz at ff_cold, with at least 54 deg of margin. The vc noise adds less than 0.01 nA
        to the input noise, because the balanced filter rejects it at zero signal; at full scale
-       it modulates the signal at about -67 dBc at ff_cold.
+       it modulates the signal at about -69 dBc at ff_cold.
      - rows ``tuner_margin`` and ``tuner_noise``.
    * - AR-7
      - Whole-filter transients with the clock are slow, and CI must stay under 30 minutes.

@@ -380,8 +380,9 @@ master's large-signal gm over +-dV falls short of its small-signal gm, which the
 by 4.8% at ff_cold and 2.5% at ff_hot (``tuner_model`` bench), a share that grows as
 (dV/Ut)^2. dV now comes from a PTAT core, a weak-inversion pair of 1:8 over a res_high_po
 resistor, into the same resistor type, so dV is PTAT and free of the resistor corner. The
-tuner's block then reads +0.19%, +0.03% and -0.10% at -20 C, 27 C and 85 C (``tuner`` bench with
-mk/drift.toml).
+tuner's block then read +0.19%, +0.03% and -0.10% at -20 C, 27 C and 85 C (``tuner`` bench with
+mk/drift.toml). With dV raised above 100 mV at every corner, the whole filter reads -0.07%,
+-0.18% and +0.02%, a spread of 0.21% (``make drift``).
 
 Tuner: vc moved by the output stage in manual mode
 --------------------------------------------------
@@ -416,7 +417,8 @@ Attempt 2. The ph2 switches twice as wide again (NMOS 48 um, PMOS 96 um): 0.31% 
 0.117% at ss_hot.
 
 Attempt 3. The ph2 NMOS twice as wide again (96 um): 0.26% at ss_cold and 0.077% at ss_hot, met
-there. ss_cold stays in ``signoff/pending`` with 0.26%. Wider switches inject more charge, and the
+there. The summing nodes were then made smaller to centre the lock, and the last sign-off run reads
+0.29% at ss_cold and 0.085% at ss_hot. ss_cold stays in ``signoff/pending``. Wider switches inject more charge, and the
 drop scales only with their conductance, so a further step needs the summing node to take the
 master's current instead of C_s at the end of ph2.
 

@@ -50,7 +50,7 @@ to 2.1 MHz first. The datasheet holds every row against its limit at each corner
 The offset at tt comes from the sign-off run, and at the other corners from `make offset-corners`
 (doc/offset_corners.rst). The noise and the power are the specification's at tt. The last figure
 comes from `signoff run signoff/integrator1.toml`. Every row of the specification is met at the
-five corners. Four of the project's rows are not, and `signoff/pending` lists them, so the last
+five corners. Five of the project's rows are not, and `signoff/pending` lists them, so the last
 run of `signoff/baycif.toml` reads SIGNOFF OPEN:
 
 - the least slope of the cutoff over `vc`, because below about 0.62 V the triode devices are off
@@ -58,12 +58,44 @@ run of `signoff/baycif.toml` reads SIGNOFF OPEN:
 - the triode devices' Vds against half their overdrive at full scale, and integrator 2's excess
   phase, both at ff_cold only, where the filter tunes at 0.70 V, just above the triode devices'
   threshold;
-- the plan's tuning span of 3:1 over `vc`, 2.84:1 at ff_hot.
+- the plan's tuning span of 3:1 over `vc`, 2.84:1 at ff_hot;
+- the tuner's charge per phase at ss_cold (section Auto mode).
 
 The cutoff at a fixed `vc` spreads 1.94:1 between ff_cold and ss_hot, and the triode devices that
 reach 2.31 MHz at ss_hot bring ff_cold's tuned `vc` down to their threshold.
 doc/failures.rst gives the analysis and the attempts. At a fixed `vc` the cutoff also moves with
 temperature (doc/records.rst), so a product holds it with an automatic tuner.
+
+### Auto mode
+
+The tuner's rows come from the same sign-off run, with the tuner from its schematic. The
+`tuner` bench runs the tuner's block with the filter's measured load on `vc` (30 pF) and reads
+the filter's cutoff at the `vc` that the block settles to. The `autotune`, `tuner_faults` and
+`spur` benches run the whole filter with its phases from 19.2 MHz divided by four.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| cutoff in auto mode, whole filter, against 2.1 MHz | within 3% | +0.18% | +0.60% | +1.89% | -2.11% | -0.94% |
+| cutoff from the tuner's block, against 2.1 MHz | within 3% | -0.15% | +0.48% | +1.78% | -2.03% | -0.94% |
+| the same in 30 mismatch samples | within 3% each | -1.69% to +0.95%, sigma 0.71% | | | | |
+| settling of the cutoff to 1% after reset | at most 100 us | 19 us | 39 us | 23 us | 26 us | 17 us |
+| spread of vc over the last 40 us | at most 0.1% | 0.002% | 0.000% | 0.012% | 0.004% | 0.009% |
+| charge per phase against C_s*dV | within 0.1% | | 0.29% (missed) | 0.085% | | |
+| loop margin, an estimate | at least 45 deg | | | 81 deg | 54 deg | |
+| input noise added by the tuner, an estimate | at most 1 nA rms | 0.0005 nA | 0.0002 nA | 0.0004 nA | 0.0013 nA | 0.0006 nA |
+| reference spur at f_sw and f_sw +- 500 kHz | at most -60 dBc | | | | -76.6 dBc | |
+| vc during 20 us of stopped phases | within 1% | 0.06% | 0.04% | 0.36% | 0.05% | 0.08% |
+| vc during 20 us of `auto` at 0 | within 1% | 0.21% | 0.16% | 0.07% | 0.28% | 0.26% |
+| recovery after stopped phases, `auto` toggled, reset | at most 100 us | 0, 27, 16 us | 0, 8, 4 us | 0, 5, 20 us | 4, 18, 16 us | 0, 6, 13 us |
+| power in auto mode | at most 1.5 mW | 1.37 mW | | | | |
+| tuner's power, without its logic | at most 0.2 mW | 0.100 mW | | | | |
+
+The charge per phase is missed at ss_cold (doc/failures.rst, "Charge per cycle at ss_cold") and
+stays in `signoff/pending`. A reset presets `vc`, so only the recovery after it is a row. The noise
+estimate is small because the balanced filter rejects `vc` at zero signal; at full scale the
+tuner's `vc` noise from 1 kHz to 2.1 MHz modulates the signal at -69 dBc at ff_cold and -77 dBc to
+-78 dBc at the other corners. Over temperature at tt the tuner holds the cutoff within 0.2%, where
+a fixed `vc` moves it by +12% and -12% (doc/drift.rst, `make drift`).
 
 Outside CI, `make crossings` runs the shortest benches at the crossings of the ranges
 (doc/crossings.rst), with integrator 1 extracted. The last run missed `full_scale_triode` at five
@@ -153,18 +185,18 @@ compares the two summing nodes drives `vc` through a ripple filter of 12 kOhm of
 ```
 
 The loop settles where the cycle averages of the two summing nodes are equal. Each ph2 leaves a
-sawtooth on them that the master drains over the cycle, so the master's gm settles about 14% below
-C_s*f_sw, a ratio of MIM that the size of the summing nodes sets and that moves by 2% over the
-corners. The filter's unity-gain frequencies then follow C_s/C and the clock, free of mobility,
+sawtooth on them that the master drains over the cycle, so the master's gm settles 15% to 18% below
+C_s*f_sw, a ratio of capacitances that the size of the summing nodes sets. The filter's unity-gain frequencies then follow C_s/C and the clock, free of mobility,
 threshold and resistor.
 
 dV comes from a PTAT core (a weak-inversion pair of 1:8 over res_high_po) into the same resistor
-type, so it is 119 mV per side at 27 C and 100 mV at -20 C at every corner. The master's
+type, so it is PTAT and free of the resistor corner. At the end of ph1 it reads 105 mV per side at
+ss_cold, 129 mV at tt and 174 mV at ff_hot. The master's
 large-signal gm over +-dV falls short of its small-signal gm, which the copies follow, by a share
 that grows as (dV/Ut)^2, so a PTAT dV holds that share over temperature. The integrator's tail
 comes from an LVT device on `vc`, so its current grows as the square of the triode devices'
 overdrive. The tuning curve is steepest where those devices are just on, and the scheduled tail
-keeps the loop's crossover within 7 kHz (ss_hot) to 37 kHz (ff_cold) instead of a spread of 20:1.
+keeps the loop's crossover within 10 kHz (ss_hot) to 44 kHz (ff_cold) instead of a spread of 20:1.
 
 `hold`, and a missing phase that one of two small timers sees after about 0.4 us, steer the
 master's current to a dump node and park the integrator's output branch on its diode, so `vc`
@@ -404,7 +436,7 @@ An average of `vcm` puts V2 at k*dV/(1 + k) above it, and the master locks at
 as if each switched capacitor were a resistor of (1 + k)/(C_s*f_sw). `sawtooth_ratio` gives 1 + k
 (81/64 for C_p = C_s), and the cutoff falls by the factor 1/(1 + k). C_s and C_p count the whole
 capacitance of each node. C_s is its seven 19.63 um MIM units and the junctions of its four
-switches. C_p is the 58 um square MIM on the summing node, the ph2 switches, the master's drain
+switches. C_p is the 53.4 um square MIM on the summing node, the ph2 switches, the master's drain
 behind the steering switch, and the loop amplifier's input pair behind its input switch. The
 model takes the MIM from the netlist and the kit, and the bench measures the rest.
 
@@ -413,20 +445,17 @@ capacitor by a resistor and reports the one that balances the loop amplifier at 
 transient settles, over 1/(C_s*f_sw) with C_s the MIM alone. The table compares it with the
 model's ratio on the same terms, (1 + k) times C_s's MIM over its whole capacitance. The model's
 figures come from the `tuner_model` runs and the transistors' from the `tuner` runs at the same
-corners, both on the schematics. At ff_cold the tuner bench's search stops at the lower clamp, so
-that column gives the resistor found by bisecting the same opened loop to 1 ppm.
+corners of the last sign-off run, both on the schematics.
 
 | resistor ratio | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| C_s and C_p as MIM alone (model) | 1.2138 | 1.2152 | 1.2152 | 1.2124 | 1.2124 |
-| C_s and C_p measured (model) | 1.1450 | 1.1641 | 1.1522 | 1.1383 | 1.1397 |
-| `rsc_ratio` (tuner bench) | 1.1434 | 1.1593 | 1.1461 | 1.1365 | 1.1369 |
-| model against tuner bench | +0.14% | +0.41% | +0.53% | +0.15% | +0.25% |
+| C_s and C_p measured (model) | 1.1615 | 1.1860 | 1.1703 | 1.1531 | 1.1544 |
+| `rsc_ratio` (tuner bench) | 1.1625 | 1.1794 | 1.1685 | 1.1508 | 1.1585 |
+| model against tuner bench | -0.09% | +0.56% | +0.15% | +0.20% | -0.35% |
 
-The MIM alone leaves the ratio 5% to 7% high, because the switches and the amplifier make 15% to
-25% of the summing node's capacitance. With the measured nodes the closed form reads 0.1% to 0.5%
-high at every corner. It takes each summing node as one capacitance read at f_sw, although the part
-behind the amplifier's input switch follows each ph2 step with a delay.
+With the measured nodes the closed form reads within 0.6% of the transistors at every corner. It
+takes each summing node as one capacitance read at f_sw, although the part behind the amplifier's
+input switch follows each ph2 step with a delay.
 
 #### Error terms
 
@@ -479,30 +508,29 @@ corners.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| lock `vc` (model) | 0.7805 V | 0.8088 V | 1.0806 V | 0.6987 V | 0.7327 V |
-| dV | 124.7 mV | 119.6 mV | 104.8 mV | 146.2 mV | 128.2 mV |
-| C_s, MIM and with its switches | 5.48, 5.58 pF | 6.17, 6.28 pF | 6.17, 6.28 pF | 4.83, 4.92 pF | 4.83, 4.92 pF |
-| summing node, MIM and whole | 6.76, 8.77 pF | 7.57, 8.90 pF | 7.57, 9.48 pF | 6.00, 8.03 pF | 6.00, 7.95 pF |
-| sawtooth | -14.31% | -15.65% | -14.81% | -13.83% | -13.96% |
-| charge per cycle | +1.91% | +1.84% | +1.88% | +1.95% | +1.99% |
-| non-MIM share of C2 | 23.6% | 22.2% | 24.2% | 23.5% | 25.2% |
-| large signal | +3.41% | +4.31% | +2.45% | +4.32% | +2.61% |
-| amplifier offset | 0.21 mV, -0.08% | 0.25 mV, -0.10% | -0.32 mV, +0.15% | 0.38 mV, -0.13% | 0.24 mV, -0.10% |
+| lock `vc` (model) | 0.7772 V | 0.7996 V | 1.0952 V | 0.6944 V | 0.7409 V |
+| dV | 135.5 mV | 110.6 mV | 146.8 mV | 126.8 mV | 183.3 mV |
+| C_s, MIM and with its switches | 5.48, 5.61 pF | 6.17, 6.31 pF | 6.17, 6.32 pF | 4.83, 4.95 pF | 4.83, 4.95 pF |
+| summing node, whole | 7.76 pF | 7.78 pF | 8.37 pF | 7.14 pF | 7.07 pF |
+| sawtooth | -15.98% | -17.63% | -16.58% | -15.41% | -15.55% |
+| charge per cycle | +2.47% | +2.37% | +2.43% | +2.51% | +2.58% |
+| non-MIM share of C2 | 23.6% | 22.0% | 24.3% | 23.3% | 25.3% |
+| large signal | +4.09% | +3.68% | +4.89% | +3.04% | +5.67% |
+| amplifier offset | 0.21 mV, -0.08% | 0.27 mV, -0.12% | -0.34 mV, +0.12% | 0.39 mV, -0.15% | 0.22 mV, -0.06% |
 | steering drop | +0.03% | +0.19% | +0.08% | +0.01% | +0.01% |
-| copy ratio | 3.954 | 3.958 | 3.960 | 3.958 | 3.950 |
-| ladder | +1.38% | +1.03% | +2.84% | -0.07% | +1.66% |
+| copy ratio | 3.954 | 3.957 | 3.960 | 3.958 | 3.950 |
+| ladder | +1.34% | +0.90% | +2.92% | -0.20% | +1.81% |
 | ideal lock | 3.059 MHz | 3.078 MHz | 3.078 MHz | 3.041 MHz | 3.041 MHz |
-| cutoff in auto mode (model) | 2.1135 MHz | 2.1481 MHz | 2.1158 MHz | 2.1063 MHz | 2.0544 MHz |
-| settled `vc` (tuner bench) | 0.7808 V | 0.8103 V | 1.0937 V | 0.6990 V | 0.7335 V |
-| cutoff at the settled `vc` (tuner bench) | 2.1166 MHz | 2.1592 MHz | 2.1291 MHz | 2.1136 MHz | 2.0596 MHz |
-| model against tuner bench | -0.15% | -0.52% | -0.62% | -0.34% | -0.25% |
+| cutoff in auto mode (model) | 2.0982 MHz | 2.0973 MHz | 2.1314 MHz | 2.0549 MHz | 2.0881 MHz |
+| settled `vc` (tuner bench) | 0.7765 V | 0.8013 V | 1.1011 V | 0.6946 V | 0.7387 V |
+| cutoff at the settled `vc` (tuner bench) | 2.0968 MHz | 2.1101 MHz | 2.1375 MHz | 2.0573 MHz | 2.0804 MHz |
 
-The model follows the transistor tuner within 0.62% at every corner, and it reads low at each.
-The sawtooth ratio's error above makes 0.15% to 0.53% of it. The sawtooth and the non-MIM share of C2 are the largest
-terms. Both are systematic and largely cancel in the sizing of C_s, so the tuner holds 2.05 MHz to
-2.16 MHz over the corners. What C_s cannot absorb is their spread together with the large-signal
-term (2.5% to 4.3%) and the ladder term (-0.1% to 2.8%). The large-signal term falls with the
-square of dV, while the offset terms grow as dV falls.
+The model follows the transistor tuner within 0.61% at every corner (-0.61% at ss_cold to +0.37%
+at ff_hot). The sawtooth and the non-MIM share of C2 are the largest terms. Both are systematic
+and largely cancel in the sizing of C_s and the summing nodes, so the tuner holds 2.06 MHz to
+2.14 MHz over the corners. What that sizing cannot absorb is their spread together with the
+large-signal term (3.0% to 5.7%) and the ladder term (-0.2% to 2.9%). The large-signal term grows
+with the square of dV over Ut, which the PTAT dV holds over temperature but not over process.
 
 ## Datasheet
 
@@ -526,10 +554,9 @@ reads SIGNOFF PASS is signed off. A row of the sign-off that stands in `signoff/
 last line read SIGNOFF OPEN. The file also holds the project's own open items, which CI prints
 before the run.
 
-The IP has no logic yet, so it has no logic testbench and no OpenROAD flow. The automatic tuner
-stands in the top level as a first cut (spice/tuner.spice), and every testbench runs it in manual
-mode, where it is off. Its rows and its logic (clkgen) are the next steps of the plan, and
-`signoff/pending` lists them as not built.
+The IP has no logic yet, so it has no logic testbench and no OpenROAD flow. The tuner's phases and
+`hold` come from bench sources, and its logic (clkgen) is the next step of the plan, which
+`signoff/pending` lists as not built.
 
 | command | what it does |
 |---|---|
@@ -542,6 +569,7 @@ mode, where it is off. Its rows and its logic (clkgen) are the next steps of the
 | `make offset-corners` | runs the 30 offset samples at ss_cold, ss_hot, ff_cold and ff_hot and writes doc/offset_corners.rst |
 | `make records` | runs the model over `vc` at the five corners and over temperature at tt, its noise and its offset spread, and writes doc/records.rst |
 | `make drift` | settles the tuner at tt at -20 C, 27 C and 85 C, holds the `vc` settled at 27 C in manual mode at each temperature, and writes doc/drift.rst |
+| `make autotune-plot` | plots `vc` from reset in auto mode at the five corners from the last sign-off run into doc/datasheet_autotune.png |
 | `make datasheet` | runs both sign-offs and the curve benches, and rewrites the tables and plots of doc/datasheet.rst |
 
 Every command that simulates draws integrator 1 first when build/gds/integrator1.gds is missing or
