@@ -568,7 +568,7 @@ The IP has no logic yet, so it has no logic testbench and no OpenROAD flow. The 
 | `make crossings` | runs tune, loops, startup, cmrails, fullscale and reach at the crossings of mk/crossings.toml and writes doc/crossings.rst |
 | `make offset-corners` | runs the 30 offset samples at ss_cold, ss_hot, ff_cold and ff_hot and writes doc/offset_corners.rst |
 | `make records` | runs the model over `vc` at the five corners and over temperature at tt, its noise and its offset spread, and writes doc/records.rst |
-| `make drift` | settles the tuner at tt at -20 C, 27 C and 85 C, holds the `vc` settled at 27 C in manual mode at each temperature, and writes doc/drift.rst |
+| `make drift` | settles the tuner at tt at -20 C, 27 C and 85 C, holds the `vc` settled at 27 C in manual mode at each temperature, and writes doc/drift.rst and doc/datasheet_drift.png |
 | `make autotune-plot` | plots `vc` from reset in auto mode at the five corners from the last sign-off run into doc/datasheet_autotune.png |
 | `make datasheet` | runs both sign-offs and the curve benches, and rewrites the tables and plots of doc/datasheet.rst |
 
