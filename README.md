@@ -575,8 +575,10 @@ The IP has no logic yet, so it has no logic testbench and no OpenROAD flow. The 
 Every command that simulates draws integrator 1 first when build/gds/integrator1.gds is missing or
 older than the layout scripts, so `make sim` works on a fresh clone.
 
-`.ci/run` installs what it uses and calls `make test`. The whole of it took 4 min 8 s on 8 cores in
-its last run on a clean clone, with an empty HOME.
+`.ci/run` installs what it uses and calls `make test`. The whole of it took 27 min 24 s on 8 cores
+in its last run on a clean clone, with an empty HOME. The whole-filter transients of the tuner with
+its clock (`autotune`, `tuner_faults`, `spur`) and the 30 samples of the tuner's block take most
+of it.
 
 ## Files
 
