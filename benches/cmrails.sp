@@ -14,7 +14,7 @@ imix inn inp dc 0 ac 1
 istepp inp 0 dc 0 pwl(0 0 30u 0 30.01u {step} 32u {step} 32.01u 0)
 istepn inn 0 dc 0 pwl(0 0 30u 0 30.01u {step} 32u {step} 32.01u 0)
 
-xfilter vdd 0 inp inn outp outn vc auto rst_n ph1 ph2 hold baycif
+xfilter vdd 0 inp inn outp outn vc auto rst_n ph1 ph2 hold missing baycif
 
 * every integrating node starts at one rail, integrator 1's are the inputs
 .ic v(inp)={start*vdd} v(inn)={start*vdd}

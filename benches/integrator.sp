@@ -13,7 +13,7 @@ vvc vcset 0 dc 0.9
 imix inn inp dc 0 ac 1
 
 * whole filter, which finds vc for the blocks
-xfilter vdd 0 inp inn outp outn vc auto rst_n ph1 ph2 hold baycif
+xfilter vdd 0 inp inn outp outn vc auto rst_n ph1 ph2 hold missing baycif
 
 * blocks, with their own supply and vc resistors
 rsupply_b supply vddb 1 noisy=0

@@ -11,7 +11,7 @@ vvc vcset 0 dc 0.9
 * mixer
 imix inn inp dc 0 ac 1
 
-xfilter vdd 0 inp inn outp outn vc auto rst_n ph1 ph2 hold
+xfilter vdd 0 inp inn outp outn vc auto rst_n ph1 ph2 hold missing
 + g1p g1n m1o m1i a2p a2n g2p g2n m2o m2i a3p a3n g3p g3n m3o m3i baycif_loops
 
 * Every probe source has its + node on the receiving side (gate or cmc input),

@@ -33,7 +33,7 @@ rph2 ph2drive ph2 500
 * tuner settles.
 imix inn inp dc 0 sin(0 20u 500k)
 
-xfilter vdd 0 inp inn outp outn vc auto rst_n ph1 ph2 hold baycif
+xfilter vdd 0 inp inn outp outn vc auto rst_n ph1 ph2 hold missing baycif
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ vvc vcset 0 dc 0.9
 imix inn inp dc 0 ac 1 sin(0 10u 500k)
 imixhf inn inp dc 0 ac 0 sin(0 10u 10meg)
 
-xfilter vdd 0 inp inn outp outn vc auto rst_n ph1 ph2 hold baycif
+xfilter vdd 0 inp inn outp outn vc auto rst_n ph1 ph2 hold missing baycif
 
 .control
 set num_threads=1

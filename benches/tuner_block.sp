@@ -25,7 +25,7 @@ rrst rst_source rst_n 500
 vhold hold 0 dc 0
 vauto auto 0 dc {vdd}
 
-xtuner vdd_tuner 0 vcm nbias pbias ph1 ph2 hold rst_n auto vc tuner
+xtuner vdd_tuner 0 vcm nbias pbias ph1 ph2 hold rst_n auto vc missing tuner
 
 .control
 set num_threads=1

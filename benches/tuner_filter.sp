@@ -15,7 +15,7 @@ vvc vcset 0 dc {vc_set} ac 0
 * mixer
 imix inn inp dc 0 ac 1
 
-xfilter vdd 0 inp inn outp outn vc auto rst_n ph1 ph2 hold baycif
+xfilter vdd 0 inp inn outp outn vc auto rst_n ph1 ph2 hold missing baycif
 
 .control
 set num_threads=1

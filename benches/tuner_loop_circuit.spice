@@ -14,7 +14,7 @@ vhold hold 0 dc 0
 vrst rst_n 0 dc {vdd}
 vauto auto 0 dc {vdd}
 
-xtuner vdd 0 vcm nbias pbias ph1 ph2 hold rst_n auto vc vc_out tuner_open
+xtuner vdd 0 vcm nbias pbias ph1 ph2 hold rst_n auto vc 0 vc_out tuner_open
 cload vc_out 0 {cload}
 
 * vc held at the settled value, with the AC drive of the broken loop

@@ -21,7 +21,7 @@ vvc vcset 0 dc 1.0
 
 * filter and mixer, the filter's own tuner off
 imix inn inp dc 0 ac 1
-xfilter vdd 0 inp inn outp outn vc auto rst_n ph1 ph2 hold baycif
+xfilter vdd 0 inp inn outp outn vc auto rst_n ph1 ph2 hold missing baycif
 
 * dV source on the filter's bias, each reservoir loaded by its switched capacitor, which draws the
 * master's current at the lock

@@ -20,7 +20,7 @@ vph2 ph2 0 dc 0
 vhold hold 0 dc 0
 vrst rst_n 0 dc {vdd}
 vauto auto 0 dc {vdd}
-xtuner vdd 0 vcm nbias pbias ph1 ph2 hold rst_n auto vc tuner
+xtuner vdd 0 vcm nbias pbias ph1 ph2 hold rst_n auto vc missing tuner
 vmiss1 xtuner.miss1_cap 0 dc 0
 vmiss2 xtuner.miss2_cap 0 dc 0
 

@@ -1,12 +1,12 @@
 * Baycif filter top level
-.subckt baycif vdd vss inp inn outp outn vc auto rst_n ph1 ph2 hold
-xloops vdd vss inp inn outp outn vc auto rst_n ph1 ph2 hold
+.subckt baycif vdd vss inp inn outp outn vc auto rst_n ph1 ph2 hold missing
+xloops vdd vss inp inn outp outn vc auto rst_n ph1 ph2 hold missing
 + inp inn m1 m1 x2p x2n x2p x2n m2 m2 x3p x3n x3p x3n m3 m3 baycif_loops
 .ends baycif
 
 * The loops are closed one level up, so that the loop testbench can open each of them at a port.
 * The integrating nodes of integrator 1 are the filter inputs.
-.subckt baycif_loops vdd vss inp inn outp outn vc auto rst_n ph1 ph2 hold g1p g1n m1o m1i a2p a2n g2p g2n m2o m2i
+.subckt baycif_loops vdd vss inp inn outp outn vc auto rst_n ph1 ph2 hold missing g1p g1n m1o m1i a2p a2n g2p g2n m2o m2i
 + a3p a3n g3p g3n m3o m3i
 
 * bias
@@ -59,5 +59,5 @@ cwop outp vss 20f
 cwon outn vss 20f
 
 * tuner, last, so that the mismatch draws of the blocks above stay as they were
-xtune vdd vss vcm nbias pbias ph1 ph2 hold rst_n auto vc tuner
+xtune vdd vss vcm nbias pbias ph1 ph2 hold rst_n auto vc missing tuner
 .ends baycif_loops

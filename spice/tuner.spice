@@ -1,5 +1,5 @@
 * Automatic tuner
-.subckt tuner vdd vss vcm nbias pbias ph1 ph2 hold rst_n auto vc
+.subckt tuner vdd vss vcm nbias pbias ph1 ph2 hold rst_n auto vc missing
 
 * control logic, minimum-size 1.8 V gates
 * run = auto and rst_n and not hold and not missing

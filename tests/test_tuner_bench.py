@@ -14,7 +14,7 @@ import measure  # noqa: E402
 import tuner  # noqa: E402
 
 TUNER_LINES = """* tuner
-.subckt tuner vdd vss vcm nbias pbias ph1 ph2 hold rst_n auto vc
+.subckt tuner vdd vss vcm nbias pbias ph1 ph2 hold rst_n auto vc missing
 xnor_n4 run missing vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmiss_n1 missing alive1 mq vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 xcsa1 csa vss sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63

@@ -41,7 +41,7 @@ xm5 outp cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=4
 """
 
 TUNER = """
-.subckt tuner vdd vss vcm nbias pbias ph1 ph2 hold rst_n auto vc
+.subckt tuner vdd vss vcm nbias pbias ph1 ph2 hold rst_n auto vc missing
 xma da ga sa vss sky130_fd_pr__nfet_01v8 w=5 l=4
 xmb db gb sb vss sky130_fd_pr__nfet_01v8 w=5 l=4
 xta sa vc vss vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=8
