@@ -41,7 +41,8 @@ module clkgen #(
 
     // phase cycle: ph1, dead, ph2, dead
     // Each phase is a register loaded one state ahead, so the phases never glitch and a phase
-    // that is running when run falls still ends on its own edge.
+    // that is running when run falls still ends on its own edge. ph1 comes first, on the edge
+    // where run is first seen, which is also the edge where the ready count starts.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= '0;
@@ -55,8 +56,8 @@ module clkgen #(
             hold  <= 1'b1;
         end else begin
             state <= state + 2'd1;
-            ph1   <= (state == 2'd3);
-            ph2   <= (state == 2'd1);
+            ph1   <= (state == 2'd0);
+            ph2   <= (state == 2'd2);
             hold  <= 1'b0;
         end
     end
