@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 
 import measure
@@ -42,3 +43,17 @@ def run(deck, directory, log_name):
         shown = "; ".join(line.strip() for line in errors[:3]) or "no error line"
         raise SimulationError(f"{deck} failed (exit {done.returncode}): {shown}; see {log_path}")
     return text
+
+
+def compile_clkgen(directory):
+    """clkgen compiled by Icarus into the run folder, and the d_cosim model card that loads it."""
+    compiler = shutil.which("iverilog")
+    if compiler is None:
+        raise SimulationError("iverilog is not on the PATH")
+    target = os.path.join(os.path.abspath(directory), "clkgen.vvp")
+    done = subprocess.run([compiler, "-g2012", "-o", target, os.path.join(ROOT, "rtl", "clkgen.sv")],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SimulationError(f"iverilog failed on rtl/clkgen.sv: {done.stderr.strip()}")
+    with open(os.path.join(directory, "clkgen_model.spice"), "w") as handle:
+        handle.write(f'.model clkgen d_cosim simulation="ivlng" sim_args=["{target}"]\n')

@@ -1,8 +1,6 @@
 """Baycif tuner faults of use"""
 
 import os
-import shutil
-import subprocess
 
 import numpy as np
 
@@ -37,19 +35,6 @@ def fault_instants():
              "run_time": RUN_S}
     lines = [f".param {name}={value:.6e}" for name, value in names.items()]
     return "\n".join(lines + [".csparam run_time={run_time}"]) + "\n"
-
-
-def compile_clkgen(directory):
-    """clkgen compiled by Icarus into the run folder, and the model card that loads it."""
-    compiler = shutil.which("iverilog")
-    if compiler is None:
-        raise measure.MeasureError("iverilog is not on the PATH")
-    target = os.path.join(os.path.abspath(directory), "clkgen.vvp")
-    done = subprocess.run([compiler, "-g2012", "-o", target, os.path.join(simulate.ROOT, "rtl", "clkgen.sv")],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise measure.MeasureError(f"iverilog failed: {done.stderr.strip()}")
-    return f'.model clkgen d_cosim simulation="ivlng" sim_args=["{target}"]\n'
 
 
 def recovery(time, vc, start, stop, final, band):
@@ -112,7 +97,7 @@ def main(directory):
     # run the faults with clkgen in Icarus
     write_param(directory, "tuner_load.spice", f".param cload={load_pf:.4f}p\n")
     write_param(directory, "tuner_faults.spice", fault_instants())
-    write_param(directory, "clkgen_model.spice", compile_clkgen(directory))
+    simulate.compile_clkgen(directory)
     simulate.run("benches/tuner_faults.sp", directory, "tuner_faults.log")
     path = os.path.join(directory, "tuner_faults.txt")
     columns = measure.read_wrdata(path)
