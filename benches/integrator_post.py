@@ -21,10 +21,7 @@ def current_gain(path, k):
     freq = measure.column(columns, "frequency", path).real
 
     def current(name):
-        values = measure.column(columns, f"i({name})", path)
-        if not np.iscomplexobj(values):
-            raise measure.MeasureError(f"{path}: i({name}) is not AC data")
-        return values
+        return measure.ac_current(columns, name, path)
 
     # The servo's current leaves the node, so it comes off the drive.
     into_p = current(f"vin{k}p") - current(f"vservo{k}p")

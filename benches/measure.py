@@ -60,6 +60,14 @@ def column(columns, name, path="data"):
         raise MeasureError(f"{path}: no column {name}") from None
 
 
+def ac_current(columns, source, path="data"):
+    """Complex current through a voltage source, from an AC run."""
+    values = column(columns, f"i({source})", path)
+    if not np.iscomplexobj(values):
+        raise MeasureError(f"{path}: i({source}) is not AC data")
+    return values
+
+
 def increasing_scale(values, what):
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or len(values) < 2:

@@ -309,10 +309,7 @@ def integrator2_figures(directory, prefix, drive):
     freq = measure.column(columns, "frequency", path).real
 
     def current(name):
-        values = measure.column(columns, f"i({name})", path)
-        if not np.iscomplexobj(values):
-            raise measure.MeasureError(f"{path}: i({name}) is not AC data")
-        return values
+        return measure.ac_current(columns, name, path)
 
     # the servo's current leaves the node, so it comes off the drive
     into = [current(f"v{drive}p") - current(f"vservo{prefix}p"), current(f"v{drive}n") - current(f"vservo{prefix}n")]

@@ -98,6 +98,18 @@ def test_transimpedance_sign_and_type(tmp_path):
         measure.transimpedance(flat)
 
 
+def test_ac_current_reads_a_source_current(tmp_path):
+    print("reading source currents from an AC file")
+    path = runs.write_wrdata(tmp_path / "currents.txt", "frequency", [1e3, 2e3],
+                             {"i(vin2p)": np.array([1e-6 + 2e-7j, 3e-6 - 1e-7j]), "i(vdd)": np.array([1e-3, 1e-3])})
+    columns = measure.read_wrdata(path)
+    assert np.allclose(measure.ac_current(columns, "VIN2P", path), [1e-6 + 2e-7j, 3e-6 - 1e-7j])
+    with pytest.raises(MeasureError, match="not AC data"):
+        measure.ac_current(columns, "vdd", path)
+    with pytest.raises(MeasureError, match="no column"):
+        measure.ac_current(columns, "vin2n", path)
+
+
 # loop gain
 
 def test_tian_recovers_loop_gain_for_any_impedances():
