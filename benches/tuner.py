@@ -149,7 +149,8 @@ def switched_capacitors(lines):
 
 
 def lock_resistor(loop_out, nominal, target, span=2.0, steps=40, band=0.05):
-    """Resistor in place of the switched capacitor that balances the loop amplifier with vc held.
+    """Resistor in place of the switched capacitor that balances the loop amplifier with vc held, and
+    the amplifier's output with it.
 
     The amplifier integrates, so its output swings from rail to rail across the balance; it falls
     as the resistor rises, and the search halves a span of nominal/span to nominal*span in log steps
@@ -164,7 +165,7 @@ def lock_resistor(loop_out, nominal, target, span=2.0, steps=40, band=0.05):
         middle = (low + high) / 2
         out = loop_out(np.exp(middle))
         if abs(out - target) < band:
-            return np.exp(middle)
+            return np.exp(middle), out
         if out > target:
             low = middle
         else:
@@ -180,22 +181,18 @@ def closed_loop_noise_rms(freq, loop, noise_freq, density, low, high):
 
 def closed_loop_density(freq, loop, noise_freq, density):
     """vc noise density with the loop closed, the open-loop density over |1 + T|."""
-    loop_freq = measure.increasing_scale(np.real(freq), "loop gain")
     noise_freq = measure.increasing_scale(np.real(noise_freq), "noise")
-    loop = measure.finite(np.asarray(loop, dtype=complex), "loop gain")
-    if loop.shape != loop_freq.shape:
-        raise measure.MeasureError("loop gain and its frequencies differ in length")
-    if noise_freq[0] < loop_freq[0] or noise_freq[-1] > loop_freq[-1]:
-        raise measure.MeasureError("the noise sweep reaches outside the loop gain sweep")
-    return np.real(density) / np.abs(1 + interpolated(loop_freq, loop, noise_freq))
+    return np.real(density) / np.abs(1 + interpolated(freq, loop, noise_freq, "loop gain"))
 
 
-def interpolated(freq, values, at):
+def interpolated(freq, values, at, what="transfer"):
     """Complex values at other frequencies, linear in log frequency."""
-    freq = measure.increasing_scale(np.real(freq), "transfer")
-    values = measure.finite(np.asarray(values, dtype=complex), "transfer")
+    freq = measure.increasing_scale(np.real(freq), what)
+    values = measure.finite(np.asarray(values, dtype=complex), what)
+    if values.shape != freq.shape:
+        raise measure.MeasureError(f"the {what} and its frequencies differ in length")
     if at[0] < freq[0] * (1 - 1e-9) or at[-1] > freq[-1] * (1 + 1e-9):
-        raise measure.MeasureError("a transfer does not cover the noise sweep")
+        raise measure.MeasureError(f"the {what} does not cover the noise sweep")
     log_at = np.log10(at)
     return (np.interp(log_at, np.log10(freq), values.real) + 1j * np.interp(log_at, np.log10(freq), values.imag))
 
@@ -213,13 +210,19 @@ def write_param(directory, name, text):
         handle.write(text)
 
 
+def run_filter(directory, vc, log_name, load=False, cutoff=False, transfers=False):
+    """Run the filter deck at one vc, making only the sweeps asked for."""
+    switches = f"load_sweep={int(load)} cutoff_sweep={int(cutoff)} transfer_sweeps={int(transfers)}"
+    write_param(directory, "tuner_vc.spice", f".param vc_set={vc:.5f}\n.param {switches}\n")
+    return simulate.run("benches/tuner_filter.sp", directory, log_name)
+
+
 def main(directory):
     simulate.setting("SIGNOFF_HEADER")
     simulate.setting("SIGNOFF_NETLIST")
 
     # measure the filter's load on vc
-    write_param(directory, "tuner_vc.spice", f".param vc_set={PROBE_VC}\n")
-    text = simulate.run("benches/tuner_filter.sp", directory, "tuner_load.log")
+    text = run_filter(directory, PROBE_VC, "tuner_load.log", load=True)
     load_pf = figures(text, ["load_pf"], "filter load")["load_pf"]
     if not 1 < load_pf < 1000:
         raise measure.MeasureError(f"filter load on vc {load_pf:.4g} pF is out of range")
@@ -239,9 +242,8 @@ def main(directory):
     print(f"tuner: vc settles to {final:.4f} V", flush=True)
 
     # cutoff of the filter at the settled vc
-    write_param(directory, "tuner_vc.spice", f".param vc_set={final:.5f}\n")
-    text = simulate.run("benches/tuner_filter.sp", directory, "tuner_filter.log")
-    f3db = figures(text, ["load_pf", "f3db"], "filter at the settled vc")["f3db"]
+    text = run_filter(directory, final, "tuner_filter.log", cutoff=True, transfers=True)
+    f3db = figures(text, ["f3db"], "filter at the settled vc")["f3db"]
     print(f"tuner: cutoff {f3db / 1e6:.4f} MHz at the settled vc", flush=True)
     transfer = {}
     for name in ("z", "hvc"):
@@ -259,16 +261,19 @@ def main(directory):
     cs_pf = figures(text, ["cs_pf"], "switched capacitor")["cs_pf"]
     write_param(directory, "tuner_open.spice", opened_tuner(lines))
 
-    def loop_out(rsc):
+    def write_loop(rsc):
         write_param(directory, "tuner_loop.spice",
                     f".param cload={load_pf:.4f}p\n.param rsc={rsc:.4f}\n.param vc_set={final:.5f}\n")
+
+    def loop_out(rsc):
+        write_loop(rsc)
         text = simulate.run("benches/tuner_loop_op.sp", directory, "tuner_loop_op.log")
         return figures(text, ["vc_out_op"], "tuner loop operating point")["vc_out_op"]
 
     # The sawtooth on the summing nodes moves the lock, so the resistor is searched for the one that
     # balances the loop amplifier at the vc of the transient.
-    rsc = lock_resistor(loop_out, 1 / (cs_pf * 1e-12 * F_SW), final)
-    vc_loop = loop_out(rsc)
+    rsc, vc_loop = lock_resistor(loop_out, 1 / (cs_pf * 1e-12 * F_SW), final)
+    write_loop(rsc)
     text = simulate.run("benches/tuner_loop.sp", directory, "tuner_loop.log")
     if abs(figures(text, ["vc_out_op"], "tuner loop")["vc_out_op"] - vc_loop) > 1e-6:
         raise measure.MeasureError("the loop run and its search disagree on the operating point")
@@ -290,9 +295,8 @@ def main(directory):
     # slope of the cutoff on vc, for the noise referred to the input
     cutoffs = []
     for step in (-SLOPE_STEP_V, SLOPE_STEP_V):
-        write_param(directory, "tuner_vc.spice", f".param vc_set={final + step:.5f}\n")
-        text = simulate.run("benches/tuner_filter.sp", directory, "tuner_slope.log")
-        cutoffs.append(figures(text, ["load_pf", "f3db"], "filter beside the settled vc")["f3db"])
+        text = run_filter(directory, final + step, "tuner_slope.log", cutoff=True)
+        cutoffs.append(figures(text, ["f3db"], "filter beside the settled vc")["f3db"])
     slope = (cutoffs[1] - cutoffs[0]) / (2 * SLOPE_STEP_V) / f3db
     am_dbc = 20 * np.log10(abs(slope) * vc_noise)
 

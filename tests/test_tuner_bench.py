@@ -136,8 +136,10 @@ def test_lock_resistor_finds_the_balance():
     def loop_out(rsc):
         return float(np.clip(0.8 + 1e4 * (1.15 - rsc / 40e3), 0.5, 1.5))
 
-    rsc = tuner.lock_resistor(loop_out, 40e3, 0.8)
+    rsc, out = tuner.lock_resistor(loop_out, 40e3, 0.8)
     assert rsc / 40e3 == pytest.approx(1.15, rel=1e-3)
+    assert out == loop_out(rsc)
+    assert abs(out - 0.8) < 0.05
     with pytest.raises(measure.MeasureError, match="misses"):
         tuner.lock_resistor(lambda rsc: 1.5, 40e3, 0.8)
 
@@ -150,8 +152,10 @@ def test_closed_loop_density_divides_by_one_plus_the_loop():
     closed = tuner.closed_loop_density(freq, loop, noise_freq, density)
     assert closed[0] == pytest.approx(1e-6 / abs(1 + 1e5 / (1j * 1e3)), rel=1e-3)
     assert closed[-1] == pytest.approx(1e-6 / abs(1 + 1e5 / (1j * 1e6)), rel=1e-3)
-    with pytest.raises(measure.MeasureError, match="outside"):
+    with pytest.raises(measure.MeasureError, match="loop gain does not cover"):
         tuner.closed_loop_density(freq, loop, np.logspace(1, 6, 11), density)
+    with pytest.raises(measure.MeasureError, match="differ in length"):
+        tuner.closed_loop_density(freq, loop[:-1], noise_freq, density)
 
 
 def test_input_referred_noise_scales_with_the_transfer():
@@ -164,3 +168,21 @@ def test_input_referred_noise_scales_with_the_transfer():
     hvc = (freq, np.full(51, 6.0 + 0j))
     rms = tuner.input_referred_rms(freq, loop, noise_freq, density, hvc, zin, 1e3, 2.1e6)
     assert rms == pytest.approx(1e-6 * 1e-3 * math.sqrt(2.1e6 - 1e3), rel=1e-3)
+
+
+def test_run_filter_asks_only_for_the_sweeps_it_needs(tmp_path, monkeypatch):
+    print("filter runs: switches for the load, the cutoff and the transfers")
+    decks = []
+
+    def run(deck, directory, log_name):
+        decks.append(deck)
+        return ""
+
+    monkeypatch.setattr(tuner.simulate, "run", run)
+    tuner.run_filter(tmp_path, 0.9, "tuner_load.log", load=True)
+    assert (tmp_path / "tuner_vc.spice").read_text() == (
+        ".param vc_set=0.90000\n.param load_sweep=1 cutoff_sweep=0 transfer_sweeps=0\n")
+    tuner.run_filter(tmp_path, 0.776498, "tuner_filter.log", cutoff=True, transfers=True)
+    assert (tmp_path / "tuner_vc.spice").read_text() == (
+        ".param vc_set=0.77650\n.param load_sweep=0 cutoff_sweep=1 transfer_sweeps=1\n")
+    assert decks == ["benches/tuner_filter.sp"] * 2
