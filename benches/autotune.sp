@@ -12,7 +12,6 @@ Baycif automatic tuning bench
 .param tclk = {1/19.2e6}
 .param release = 6u
 .param tones = 91u
-.csparam tones_from = {tones + 5u}
 
 * supply from zero, and reset released after it
 vsupply supply 0 dc {vdd} pwl(0 0 5u {vdd})
@@ -47,29 +46,15 @@ save v(vc) v(supply) v(vdd) v(rst_n) v(ready) v(outp) v(outn)
 * The maximum step is one phase, and the edges set their own breakpoints.
 echo "autotune: running 100 us in auto mode from power-up, clkgen in Icarus"
 tran 10n 100u 0 52n
-let run_end = time[length(time) - 1]
 
-* each tone's amplitude at the output, from its sine and cosine products over whole periods
-let out_wave = v(outp) - v(outn)
-let sine_500k = out_wave * sin(2 * pi * 500e3 * time)
-let cosine_500k = out_wave * cos(2 * pi * 500e3 * time)
-let sine_10m = out_wave * sin(2 * pi * 10e6 * time)
-let cosine_10m = out_wave * cos(2 * pi * 10e6 * time)
-meas tran integral_sine_500k integ sine_500k from=$&tones_from to=$&run_end
-meas tran integral_cosine_500k integ cosine_500k from=$&tones_from to=$&run_end
-meas tran integral_sine_10m integ sine_10m from=$&tones_from to=$&run_end
-meas tran integral_cosine_10m integ cosine_10m from=$&tones_from to=$&run_end
-let tone_span = run_end - tones_from
-let tone_500k_v = 2 / tone_span * sqrt(integral_sine_500k^2 + integral_cosine_500k^2)
-let tone_10m_v = 2 / tone_span * sqrt(integral_sine_10m^2 + integral_cosine_10m^2)
-echo "tone_500k_v = $&tone_500k_v"
-echo "tone_10m_v = $&tone_10m_v"
+* outputs at every time point, for the tones
+set wr_singlescale
+set wr_vecnames
+wrdata autotune_out.txt v(outp) v(outn)
 
 * waves on a 10 ns grid for the figures and the datasheet's plot
 let supply_power = v(supply) * (v(supply) - v(vdd))
 linearize v(vc) v(ready) v(rst_n) supply_power
-set wr_singlescale
-set wr_vecnames
 wrdata autotune_vc.txt v(vc) v(ready) v(rst_n) supply_power
 quit
 .endc

@@ -291,6 +291,25 @@ def window_extremes(time, signal, start, stop):
     return float(window_signal.min()), float(window_signal.max())
 
 
+def settle_time(time, signal, start, stop, final, band):
+    """Time after start until the signal stays within a relative band of final, up to stop.
+
+    A signal still outside the band at the last sample of the window never settled, and reads inf.
+    """
+    time = increasing_scale(time, "waveform")
+    signal = finite(np.real(signal), "waveform")
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise MeasureError(f"no sample from {start:.4g} to {stop:.4g} s")
+    outside = inside & (np.abs(signal / final - 1) > band)
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if last >= np.nonzero(inside)[0][-1]:
+        return math.inf
+    return float(time[last + 1] - start)
+
+
 def tone(time, signal, freq, start, stop, samples_per_period=20):
     """Complex peak amplitude of one tone over a window of whole periods.
 

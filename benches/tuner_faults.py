@@ -6,7 +6,7 @@ import numpy as np
 
 import measure
 import simulate
-from tuner import PROBE_VC, figures, write_param
+from tuner import PROBE_VC, figures, run_filter, write_param
 
 CLOCK_S = 1 / 19.2e6
 RELEASE_S = 2e-6
@@ -22,11 +22,12 @@ AUTO_OFF_S = CLOCK_START_S + 1344 * CLOCK_S
 AUTO_ON_S = AUTO_OFF_S + 384 * CLOCK_S
 RESET_ON_S = AUTO_ON_S + 1344 * CLOCK_S
 RESET_OFF_S = RESET_ON_S + 40 * CLOCK_S
-RUN_S = RESET_OFF_S + RECOVERY_S
+END_S = RESET_OFF_S + RECOVERY_S
+RUN_S = END_S + 1e-6
 
 FAULTS = (("clock", CLOCK_STOP_S, CLOCK_START_S, AUTO_OFF_S),
           ("auto", AUTO_OFF_S, AUTO_ON_S, RESET_ON_S),
-          ("reset", RESET_ON_S, RESET_OFF_S, RUN_S))
+          ("reset", RESET_ON_S, RESET_OFF_S, END_S))
 
 
 def fault_instants():
@@ -35,18 +36,6 @@ def fault_instants():
              "run_time": RUN_S}
     lines = [f".param {name}={value:.6e}" for name, value in names.items()]
     return "\n".join(lines + [".csparam run_time={run_time}"]) + "\n"
-
-
-def recovery(time, vc, start, stop, final, band):
-    """Time after start until vc stays within the band of final, up to stop; inf if it never does."""
-    inside = (time >= start) & (time <= stop)
-    outside = inside & (np.abs(vc / final - 1) > band)
-    if not outside.any():
-        return 0.0
-    last = np.nonzero(outside)[0][-1]
-    if time[last] >= time[inside][-1]:
-        return float("inf")
-    return time[last + 1] - start
 
 
 def edge_after(time, wave, level, start, rising):
@@ -67,7 +56,7 @@ def fault_figures(time, vc, ready, slope, supply):
         low, high = measure.window_extremes(time, vc, start, end)
         hold = max(abs(low - before), abs(high - before)) / before
         final = measure.window_mean(time, vc, stop - BEFORE_S, stop)
-        recover = recovery(time, vc, end, stop, final, band)
+        recover = measure.settle_time(time, vc, end, stop, final, band)
         fell = edge_after(time, ready, half, start - CLOCK_S, rising=False)
         rose = edge_after(time, ready, half, end, rising=True)
         results[name] = {
@@ -89,8 +78,7 @@ def main(directory):
     supply = float(simulate.setting("SIGNOFF_VDD"))
 
     # measure the filter's load on vc
-    write_param(directory, "tuner_vc.spice", f".param vc_set={PROBE_VC}\n")
-    text = simulate.run("benches/tuner_filter.sp", directory, "tuner_load.log")
+    text = run_filter(directory, PROBE_VC, "tuner_load.log", load=True)
     load_pf = figures(text, ["load_pf"], "filter load")["load_pf"]
     print(f"tuner_faults: the filter loads vc with {load_pf:.2f} pF", flush=True)
 
@@ -104,7 +92,7 @@ def main(directory):
     time = measure.increasing_scale(measure.column(columns, "time", path).real, "fault time")
     vc = measure.finite(measure.column(columns, "v(vc)", path).real, "vc")
     ready = measure.finite(measure.column(columns, "v(ready)", path).real, "ready")
-    if time[-1] < RUN_S * (1 - 1e-6):
+    if time[-1] < RUN_S - 20e-9:
         raise measure.MeasureError(f"the run ends at {time[-1] * 1e6:.1f} us, short of {RUN_S * 1e6:.1f} us")
 
     # first acquisition and ready
@@ -116,9 +104,8 @@ def main(directory):
     # slope of the filter's cutoff on vc at the settled vc
     cutoffs = []
     for scale in (1 - SLOPE_SCALE, 1 + SLOPE_SCALE):
-        write_param(directory, "tuner_vc.spice", f".param vc_set={settled * scale:.5f}\n")
-        text = simulate.run("benches/tuner_filter.sp", directory, "tuner_slope.log")
-        cutoffs.append(figures(text, ["load_pf", "f3db"], "filter beside the settled vc")["f3db"])
+        text = run_filter(directory, settled * scale, "tuner_slope.log", cutoff=True)
+        cutoffs.append(figures(text, ["f3db"], "filter beside the settled vc")["f3db"])
     slope = np.log(cutoffs[1] / cutoffs[0]) / np.log((1 + SLOPE_SCALE) / (1 - SLOPE_SCALE))
     if not slope > 0:
         raise measure.MeasureError(f"the cutoff does not rise with vc at {settled:.4f} V")
@@ -132,6 +119,7 @@ def main(directory):
         measure.emit(f"{name}_hold_pct", results[name]["hold_pct"])
         measure.emit(f"{name}_recover_us", min(results[name]["recover_us"], 1000))
         measure.emit(f"{name}_ready_us", min(results[name]["ready_us"], 1000))
+    measure.emit("max_ready_us", min(max(result["ready_us"] for result in results.values()), 1000))
     measure.emit("ready_stuck", sum(not result["ready_fell"] for result in results.values()))
     measure.emit("ready_margin_us", min(result["ready_us"] - result["recover_us"] for result in results.values()))
 

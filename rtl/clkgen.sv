@@ -1,6 +1,8 @@
 // Tuner clock generator
 
-`timescale 1ns / 1ps
+// Keep the precision at 1 ns. In d_cosim, ngspice can retry a time step after Icarus has run past
+// it, and the shim accepts that only within one tick.
+`timescale 1ns / 1ns
 
 module clkgen #(
     parameter int unsigned READY_CYCLES = 1152
