@@ -7,7 +7,7 @@ SIM_RUN := build/signoff/baycif.sim.tune/spec/tune/tt
 
 include mk/gmid.mk
 
-.PHONY: all sim rtl layout layout-plot test pytest signoff crossings offset-corners records drift autotune-plot datasheet clean
+.PHONY: all sim rtl layout layout-plot test pytest signoff crossings offset-corners records drift autotune-plot datasheet flow clean
 
 all: gmid sim
 
@@ -66,6 +66,10 @@ autotune-plot:
 # datasheet tables and curves, outside CI
 datasheet: layout
 	$(PYTHON) tools/datasheet.py --signoff $(SIGNOFF)
+
+# clkgen routed and timed by the OpenROAD flow, outside CI
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build
