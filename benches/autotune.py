@@ -10,11 +10,11 @@ import simulate
 from tuner import figures, write_param
 
 TARGET_HZ = 2.1e6
-SETTLED_TO_S = 91e-6
+SETTLED_TO_S = 131e-6
 LAST_S = 10e-6
 CYCLE_WINDOW_S = 2e-6
 CYCLE_SPAN_S = 40e-6
-TONES_S = (96e-6, 100e-6)
+TONES_S = (136e-6, 140e-6)
 TONE_PEAK_A = 10e-6
 SETTLE_BAND = 0.01
 SLOPE_SCALE = 0.01
@@ -48,7 +48,7 @@ def main(directory):
 
     # power up and tune with clkgen in Icarus
     simulate.compile_clkgen(directory)
-    print("autotune: running 100 us from power-up, clkgen in d_cosim", flush=True)
+    print("autotune: running 140 us from power-up, clkgen in d_cosim", flush=True)
     simulate.run("benches/autotune.sp", directory, "autotune.log")
     path = os.path.join(directory, "autotune_vc.txt")
     columns = measure.read_wrdata(path)

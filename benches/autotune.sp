@@ -11,7 +11,7 @@ Baycif automatic tuning bench
 
 .param tclk = {1/19.2e6}
 .param release = 6u
-.param tones = 91u
+.param tones = 131u
 
 * supply from zero, and reset released after it
 vsupply supply 0 dc {vdd} pwl(0 0 5u {vdd})
@@ -44,8 +44,8 @@ save v(vc) v(supply) v(vdd) v(rst_n) v(ready) v(outp) v(outn)
 
 * power up, release reset and let clkgen and the tuner settle
 * The maximum step is one phase, and the edges set their own breakpoints.
-echo "autotune: running 100 us in auto mode from power-up, clkgen in Icarus"
-tran 10n 100u 0 52n
+echo "autotune: running 140 us in auto mode from power-up, clkgen in Icarus"
+tran 10n 140u 0 52n
 
 * outputs at every time point, for the tones
 set wr_singlescale

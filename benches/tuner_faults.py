@@ -1,5 +1,6 @@
 """Baycif tuner faults of use"""
 
+import math
 import os
 
 import numpy as np
@@ -16,7 +17,7 @@ RECOVERY_S = 70e-6
 SLOPE_SCALE = 0.01
 
 # Each fault starts and ends in the low half of a clock period, so that no clock pulse is cut short.
-CLOCK_STOP_S = RELEASE_S + (1344 + 0.75) * CLOCK_S
+CLOCK_STOP_S = (math.ceil(RELEASE_S / CLOCK_S) + 1344 + 0.75) * CLOCK_S
 CLOCK_START_S = CLOCK_STOP_S + 384 * CLOCK_S
 AUTO_OFF_S = CLOCK_START_S + 1344 * CLOCK_S
 AUTO_ON_S = AUTO_OFF_S + 384 * CLOCK_S

@@ -391,9 +391,15 @@ is described in the README. The figures below come from ``signoff sim signoff/ba
      - ``hold``, and two timers that see a missing ph1 or ph2 after about 0.4 us, steer the
        master to a dump node and park the integrator. Reset makes the integrator follow the
        1.1 V tap. Clamps sit on the 0.5 V and 1.5 V taps of the ladder at tt, 14% lower at
-       ss_hot. A reset presets vc by design, so only the recovery after it is a row.
-     - ``tuner_faults`` bench, rows ``fault_clock_hold``, ``fault_clock_recovery``,
-       ``fault_auto_hold``, ``fault_auto_recovery`` and ``fault_reset_recovery``.
+       ss_hot. A reset presets vc by design, so only the recovery after it is a row. clkgen
+       holds ``hold`` high in reset and while ``auto`` is 0, and clears ``ready`` at once when
+       the tuner raises ``missing``, so ``ready`` falls with each of the three causes and rises
+       again only after its count of 1152 clocks.
+     - ``tuner_faults`` bench with clkgen in d_cosim (the tuner with the filter's load on vc),
+       rows ``fault_clock_hold``, ``fault_clock_recovery``, ``fault_auto_hold``,
+       ``fault_auto_recovery``, ``fault_reset_recovery``, ``fault_ready_falls``,
+       ``fault_ready_after_recovery`` and ``fault_ready_return``; clkgen's Icarus bench, row
+       ``clkgen_failures``.
    * - AR-3
      - Offsets do not cancel, and a master at dV = 50 mV alone spreads the cutoff by 1.76%
        sigma.
@@ -431,8 +437,10 @@ is described in the README. The figures below come from ``signoff sim signoff/ba
    * - AR-7
      - Whole-filter transients with the clock are slow, and CI must stay under 30 minutes.
      - minor
-     - The whole filter runs with the clock at the five corners only, in ``autotune`` and
-       ``tuner_faults``, and ``spur`` at ff_cold. The 30 mismatch samples run on the tuner's
-       block. The README gives the time of the last clean-clone CI run.
+     - With clkgen in d_cosim, 20 us of the whole filter took 63 s against 28 s with bench
+       phase sources. The whole filter runs with the logic only in ``autotune``, 100 us from
+       power-up at the five corners, and ``spur`` at ff_cold keeps its bench phases. The faults
+       of use run on the tuner's block with the filter's measured load on vc, and so do the 30
+       mismatch samples. The README gives the time of the last clean-clone CI run.
      - README, section Use.
 

@@ -431,3 +431,34 @@ The second, an undersized input-loop compensation capacitor, went with the regul
 input. The planted fault is now a cross-coupled branch wired to its own half, which leaves the
 run valid and raised the tuned ripple to 2.39 dB at tt. With the wider triode devices it reads
 2.54 dB to 2.89 dB at the five corners (``signoff run``, faults).
+
+clkgen in d_cosim
+-----------------
+
+The first runs of clkgen beside the transistors failed in four ways, each found in a tt run of
+``autotune`` or ``tuner_faults`` and mended before the five corners ran.
+
+Without a ``timescale``, Icarus ran in units of 1 s, and the d_cosim shim, which advances Icarus in
+whole ticks, never moved it. Every output stayed at 0. ``rtl/clkgen.sv`` now sets 1 ns.
+
+With a precision of 1 ps, the faults run stopped its log with "time reversal in Icarus Shim VPI".
+ngspice had retried a step 120 ps back, after Icarus had run past it, and the shim accepts that
+only within one tick. The precision is now 1 ns, far below a clock period of 52 ns.
+
+The input bridge first had two thresholds (0.3 and 0.7 of the supply). A time point inside a clock
+edge then read X, and Icarus counted 0 to X to 1 as two rising edges, so the phases came at twice
+the rate and overlapped. The bridge now has one threshold at half the supply.
+
+A deck that runs a second analysis after the transient cannot reuse the Icarus run ("This VVP
+simulation has already run and can not be reused"), and the logic's outputs keep their last
+values. The first cut's manual-mode AC also took ``auto`` from its source's DC value, 1, and read
+2.43 MHz at tt. ``autotune`` and ``tuner_faults`` are now command benches. Each runs the transient
+with clkgen once, and its AC runs in a separate deck in manual mode without the logic.
+
+ngspice lowers the truncation tolerance to 1 in a circuit with XSPICE devices, which took 75 s for
+20 us of the whole filter. ``set xtrtol=7`` keeps the default of every other bench and took 63 s,
+against 28 s for the same run with bench phase sources.
+
+The first cut of clkgen decoded ph1 from state 3 and ph2 from state 1, so the first phase after a
+release was ph2 and ``ready`` rose one clock early. The Icarus bench caught it (24,688 failed
+checks), and ph1 now comes from state 0 and ph2 from state 2.

@@ -74,6 +74,15 @@ xpt_off pt_b auto vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 * The leakage of an off device keeps the core out of its state without current.
 xpt_start pt_a vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* start-up of the core
+* From a cold supply the leakage alone took 45 us to start the core, so a kick device pulls pt_b
+* down while pt_start is high. A copy of the core's NMOS sinks 2 uA from pt_start once the core
+* runs, against the 0.25 uA of its pull-up, and turns the kick off.
+xpt_up pt_start pbias_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpt_sense pt_start pt_a vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xpt_kick pt_b pt_start pt_k vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpt_kick_on pt_k auto vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * dV source, 10 uA through 2 x 20 kOhm centred on vcm
 * The switched capacitors load each end with about 38 kOhm, so dV settles near 0.13 V at 27 C and
 * stays above 0.1 V at -20 C.

@@ -133,7 +133,7 @@ def test_windows_outside_the_run_stop_it(tmp_path, window, settle):
 MANUAL_MODE = {"auto": "0", "ph1": "0", "ph2": "0", "rst_n": "vdd", "hold": "vdd"}
 
 # benches that drive the tuner's pins themselves
-AUTO_MODE = {"autotune.sp", "tuner_faults.sp", "spur.sp"}
+AUTO_MODE = {"autotune.sp", "spur.sp"}
 
 
 def test_manual_mode_ties_the_tuner_pins():

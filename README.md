@@ -174,6 +174,9 @@ compares the two summing nodes drives `vc` through a ripple filter of 12 kOhm of
 10 pF of MIM.
 
 ```
+ clk, rst_n, auto ──► clkgen (rtl/clkgen.sv) ──► ready
+                        │ ph1, ph2, hold   ▲ missing
+                        ▼                  │
  ph1, ph2 ──► switched C_s a, b ◄── reservoirs vcm +- dV ◄── PTAT core
                    │ ph2                  │ ph1
                    ▼                      ▼
@@ -190,7 +193,9 @@ C_s*f_sw, a ratio of capacitances that the size of the summing nodes sets. The f
 threshold and resistor.
 
 dV comes from a PTAT core (a weak-inversion pair of 1:8 over res_high_po) into the same resistor
-type, so it is PTAT and free of the resistor corner. At the end of ph1 it reads 105 mV per side at
+type, so it is PTAT and free of the resistor corner. A kick device pulls the core's PMOS gates down
+until a copy of its NMOS carries current, because from a cold supply the core took 45 us to start
+on leakage alone. At the end of ph1 it reads 105 mV per side at
 ss_cold, 129 mV at tt and 174 mV at ff_hot. The master's
 large-signal gm over +-dV falls short of its small-signal gm, which the copies follow, by a share
 that grows as (dV/Ut)^2, so a PTAT dV holds that share over temperature. The integrator's tail
@@ -215,8 +220,9 @@ gate are off, its reservoirs leave `vcm`, and the `vc` pin sets `vc` as before.
 | second replica of integrator 2 | spice/replica.spice | vdd vss vc xp xn cp | 22 uA |
 | CMFB | spice/cmfb.spice | vdd vss xp xn vcm cmc nbias pbias | 21 uA |
 | integrator 1, drawn: core, CMFB, own copy, half copy, capacitors | spice/integrator1.spice | vdd vss vc xp xn gp gn cmo cmi lp ln hp hn vcm nbias pbias | 161 uA |
-| tuner, on in auto mode | spice/tuner.spice | vdd vss vcm nbias pbias ph1 ph2 hold rst_n auto vc | 47 uA in auto mode, 0.03 uA in manual mode |
-| top, with the 21 uA output divider | spice/baycif.spice | vdd vss inp inn outp outn vc auto rst_n ph1 ph2 hold | 706 uA |
+| tuner, on in auto mode | spice/tuner.spice | vdd vss vcm nbias pbias ph1 ph2 hold rst_n auto vc missing | 47 uA in auto mode, 0.03 uA in manual mode |
+| top, with the 21 uA output divider | spice/baycif.spice | vdd vss inp inn outp outn vc auto rst_n ph1 ph2 hold missing |
+| clkgen, 96 cells of sky130_fd_sc_hd, 1075 um2 | rtl/clkgen.sv | clk rst_n auto missing ph1 ph2 hold ready | not simulated | 706 uA |
 
 The top level `baycif` joins the loops of `baycif_loops`, which brings the core loops (the
 integrating nodes to `gkp/gkn`) and the CMFB wires (`mko` to `mki`) out to ports for the loop
@@ -232,17 +238,36 @@ the `startup` run.
 | inp, inn | input | differential current from the mixer into integrator 1's integrating nodes, near 0.85 V, 20 uA peak full scale |
 | outp, outn | output | differential voltage into the ADC, 6 kOhm DC transimpedance (5.3 kOhm to 7.0 kOhm over the corners), common mode near vdd/2 |
 | vc | input, or output with `auto` at 1 | with `auto` at 0, the control voltage, 0.5 V to 1.4 V, a higher `vc` gives a higher cutoff; with `auto` at 1, the tuner drives `vc` and the pin only shows it: load it with at most 10 pF and drive it with nothing |
+| clk | input | 19.2 MHz reference for clkgen |
 | auto | input | 1: the tuner drives `vc`; 0: the `vc` pin drives `vc` as before (manual mode) |
-| rst_n | input | the tuner's reset, active low: presets `vc` to about 1.0 V |
-| ph1, ph2 | input | the tuner's two non-overlapping phases at 4.8 MHz, from 19.2 MHz divided by four |
-| hold | input | high: the tuner keeps `vc` at its value |
+| rst_n | input | reset of clkgen and the tuner, active low, asserted at once and released on a clock edge; presets `vc` to about 1.1 V |
+| ready | output | high once the tuner has held the cutoff for READY_CYCLES = 1152 clocks (60 us) since its phases started |
 
-In manual mode (`auto` and both phases at 0 V, `rst_n` and `hold` at vdd) the tuner is off and the
-`vc` pin sets `vc`. Every testbench of the specification's rows runs the filter so, with the pins
-tied in benches/manual_mode.spice. In auto mode you hold `rst_n` low and `hold` high until the
-phases run, then release both. The tuner settles `vc` within 50 us at every corner. The
-`autotune`, `tuner_faults` and `spur` testbenches drive the pins so, with the phases from 19.2 MHz
-divided by four, 1 ns edges through 500 Ohm.
+clkgen (rtl/clkgen.sv) drives the tuner through four nets inside the IP, which the analog top level
+brings out as ports.
+
+| net | from | to | description |
+|---|---|---|---|
+| ph1, ph2 | clkgen | tuner | non-overlapping phases at 4.8 MHz, each high for one clock period with one period of dead time between them |
+| hold | clkgen | tuner | high in reset and while `auto` is 0: the tuner keeps `vc` at its value |
+| missing | tuner | clkgen | high when ph1 or ph2 has been away for about 0.4 us; clears `ready` at once |
+
+In auto mode you tie `auto` high, run `clk` and release `rst_n` once the supply is up. clkgen
+starts the phases on the third clock edge after the release, and `ready` rises 60.4 us after it.
+
+| event | ph1, ph2 | hold | ready |
+|---|---|---|---|
+| `rst_n` low | low at once | high at once | low at once |
+| `rst_n` released, `auto` high | ph1 from the third edge | low from the third edge | high 1160 edges after the release |
+| `auto` falls | low from the third edge | high from the third edge | low from the third edge |
+| `clk` stops | hold their level | as before | low once `missing` rises, after about 0.4 us |
+| `clk` restarts | run on | as before | high 1155 edges after `missing` falls |
+
+In manual mode (`auto` at 0) the tuner is off and the `vc` pin sets `vc`. Every testbench of the
+specification's rows runs the filter so, with the tuner's pins tied in benches/manual_mode.spice
+(`auto` and both phases at 0 V, `rst_n` and `hold` at vdd). The `autotune` and `tuner_faults`
+testbenches run clkgen in d_cosim under Icarus, with `clk` from a 19.2 MHz source with 1 ns edges,
+and its outputs through 500 Ohm. The `spur` testbench still drives the phases from bench sources.
 
 The inputs are integrating nodes, so the mixer's output resistance and capacitance count in
 integrator 1. The filter is designed for a current output of at least 400 kOhm differential, with
@@ -548,19 +573,22 @@ as generated.
 
 ## Use
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout, Python 3 with NumPy,
-pytest, matplotlib and gdstk, and `signoff`, the project's sign-off tool. Only a run whose last line
-reads SIGNOFF PASS is signed off. A row of the sign-off that stands in `signoff/pending` makes the
-last line read SIGNOFF OPEN. The file also holds the project's own open items, which CI prints
-before the run.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice with its Icarus shim for d_cosim, Icarus
+Verilog, Magic, netgen, KLayout, the kit's OpenROAD flow under `$FLOW_HOME` (Yosys and OpenROAD),
+Python 3 with NumPy, pytest, matplotlib and gdstk, and `signoff`, the project's sign-off tool. Only
+a run whose last line reads SIGNOFF PASS is signed off. A row of the sign-off that stands in
+`signoff/pending` makes the last line read SIGNOFF OPEN. The file also holds the project's own open
+items, which CI prints before the run.
 
-The IP has no logic yet, so it has no logic testbench and no OpenROAD flow. The tuner's phases and
-`hold` come from bench sources, and its logic (clkgen) is the next step of the plan, which
-`signoff/pending` lists as not built.
+clkgen's Icarus testbench and reset test (`clkgen`, doc/clkgen.rst) and its OpenROAD flow (`flow`,
+doc/flow.rst) are command benches of signoff/baycif.toml that run once, with no corner. The flow's
+GDS, ODB and netlist are built under build/ and never committed.
 
 | command | what it does |
 |---|---|
 | `make sim` | tunes the filter at tt, prints the tuning figures and writes doc/response.png |
+| `make rtl` | compiles rtl/clkgen.sv with Icarus into build/rtl/clkgen.vvp |
+| `make flow` | takes clkgen through the OpenROAD flow into build/flow/ and prints its violations, slack, area and cell count |
 | `make layout` | draws integrator 1 into build/gds/integrator1.gds |
 | `make layout-plot` | draws it and writes doc/layout.png |
 | `make test` | builds the gm/ID tables, runs pytest on the project's measurement and layout code, draws integrator 1, then runs `signoff run` on every configuration in signoff/ |
@@ -585,6 +613,8 @@ of it.
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit for each block, and the top level |
+| rtl/ | clkgen, the tuner's clock generator, in SystemVerilog |
+| flow/ | clkgen's OpenROAD configuration, constraints, run script and timing script |
 | model/ | the Python ladder model (`ladder.py`), its fit to block runs (`blocks.py`) and the tuner's lock and error terms (`tuner.py`) |
 | layout/ | the gdstk script of integrator 1 (`integrator1.py`), its capacitor array (`mim.py`), the kit's layers and shapes (`kit.py`) and the layout plot (`plot.py`) |
 | benches/ | ngspice testbenches, their shared surroundings, the shared tuning search (`tune.ctl`) and loop breaking (`loops.ctl`), the integrator block circuit, the model bench and its probed ladder, the datasheet's curve benches, and the post scripts with their measurement code (`measure.py`) |
