@@ -1,8 +1,4 @@
-"""Baycif clkgen, its Icarus testbenches
-
-Compiles each testbench with iverilog -g2012 into the run folder, runs it with vvp, echoes its
-output, and prints its figures. Logic only, so no corner bears on it.
-"""
+"""Baycif clkgen testbenches"""
 
 import math
 import os

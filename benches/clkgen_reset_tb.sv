@@ -1,11 +1,4 @@
-// Reset bench of clkgen: no output X or Z after reset, whatever the inputs were during it
-//
-// For each pair of auto and missing at 0, 1, X and Z in turn, rst_n is asserted (from a running
-// state), held for 8 clk periods with the inputs at that pair, then the inputs are driven to
-// levels (auto to 1 and missing to 0 where they were X or Z) and rst_n is released a period
-// later. The outputs are read after 3 periods of reset, at once after the release and after
-// 8 periods more. A first case asserts rst_n before any clk edge, which must clear the outputs
-// on its own. Prints "unknown_outputs = N", the output bits found X or Z.
+// clkgen reset test
 
 `timescale 1ns / 1ps
 

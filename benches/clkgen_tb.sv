@@ -1,21 +1,4 @@
-// Self-checking bench of clkgen with the behavioural tuner (benches/clkgen_tuner.sv)
-//
-// Two lanes share clk, rst_n and auto: each is a clkgen with its own tuner model, the slow loop
-// (settling near 40 us, as ss_cold) and the fast one (near 17 us, as ff_hot). Checks run on both.
-//
-// Latencies, counted in clk rising edges (E1 is the first edge after an event):
-//   - rst_n or auto released: hold falls and ph1 rises on E3 (two-flop synchronisers); the phases
-//     then run ph1, dead, ph2, dead. auto falling: hold rises, ready falls, the phases stay low
-//     from E3.
-//   - ready rises exactly READY_CYCLES edges after the later of the first phase and E3 after the
-//     tuner's missing flag falls (E1 samples it, then its two-flop synchroniser).
-//     After a reset longer than 0.4 us, missing is up at the release and falls with the first
-//     ph2, two edges after the first ph1, so ready rises READY_CYCLES + 5 edges after the first
-//     ph1, READY_CYCLES + 8 after the release of rst_n.
-//
-// Prints "FAIL name ..." for the first failures of each check, one line "failed check: name"
-// for each check that failed, then "failures = N" and "ready_us = X", the time from the end of
-// the first reset to ready at the slow loop.
+// clkgen testbench with the behavioural tuner
 
 `timescale 1ns / 1ps
 

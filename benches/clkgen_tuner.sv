@@ -1,16 +1,7 @@
-// Behavioural model of the tuner, for clkgen's benches only
-//
-// The loop locks the master's gm to the switched capacitor: each ph2 empties C_s*dV into the
-// summing nodes while the master draws gm(vc)*dV for a cycle, and the loop amplifier integrates
-// the difference on C_int. The summing nodes settle within a cycle to the error over C_s*f_sw, so
-// one cycle moves the integrator by
-//
-//     dv_int = LOOP_GAIN * (C_s*dV - gm(vc)*dV/f_sw) / C_int
-//
-// with LOOP_GAIN the loop amplifier's gm (both sides) over C_s*f_sw. The lock is gm = C_s*f_sw,
-// and the cutoff, which the filter's copies of the master set, is gm(vc)/(C_s*f_sw) of its
-// locked value. Sizes from spice/tuner.spice and model/tuner.py.
+// Behavioural tuner for clkgen's testbenches
 
+// Each cycle moves the integrator by LOOP_GAIN * (C_s*dV - gm(vc)*dV/f_sw) / C_int, which locks
+// where gm = C_s*f_sw, with sizes from spice/tuner.spice and model/tuner.py.
 `timescale 1ns / 1ps
 
 module clkgen_tuner #(

@@ -43,12 +43,12 @@ Pins
 +------------+-----------+------------------------------------------------------------------+
 | auto       | input     | 1: the tuner drives ``vc``; 0: the ``vc`` pin drives ``vc``      |
 +------------+-----------+------------------------------------------------------------------+
-| rst_n      | input     | the tuner's reset, active low, presets ``vc`` to about 1.1 V     |
+| clk        | input     | 19.2 MHz reference                                               |
 +------------+-----------+------------------------------------------------------------------+
-| ph1, ph2   | input     | the tuner's non-overlapping phases at 4.8 MHz, each high for one |
-|            |           | period of the 19.2 MHz reference in a cycle of four              |
+| rst_n      | input     | reset of clkgen and the tuner, active low, asserted at once and  |
+|            |           | released on a clock edge; presets ``vc`` to about 1.1 V          |
 +------------+-----------+------------------------------------------------------------------+
-| hold       | input     | high: the tuner keeps ``vc`` at its value                        |
+| ready      | output    | high once the tuner has held the cutoff for 1152 clocks          |
 +------------+-----------+------------------------------------------------------------------+
 
 A current that flows into ``inp`` and out of ``inn`` drives ``outp`` above ``outn``.
@@ -164,44 +164,91 @@ Automatic tuning
 
 With ``auto`` at 1 the tuner of the IP drives ``vc``. It locks a quarter-width master copy on
 ``vc`` to a switched MIM capacitor at f_sw = 4.8 MHz, so the cutoff follows a ratio of MIM
-capacitors and the reference clock. You drive ``ph1`` and ``ph2`` from your 19.2 MHz reference
-divided by four, each high for one clock period with one period of dead time between them. Hold
-``rst_n`` low and ``hold`` high until the phases run, then release both. In reset ``vc`` is preset
-to about 1.1 V, and the tuner settles it within 40 us at every corner. Leave the ``vc`` pin open,
-with at most 10 pF on it.
+capacitors and the reference clock. Its clock generator, clkgen, makes the two phases from ``clk``
+(ph1, dead, ph2, dead, one clock period each) and drives the tuner's ``hold``. You tie ``auto``
+high, run ``clk``, and release ``rst_n`` once the supply is up. Leave the ``vc`` pin open, with at
+most 10 pF on it. ``ready`` tells you when the cutoff has settled.
 
-While ``hold`` is high, and when either phase stays away for about 0.4 us, the tuner keeps ``vc``
-at its value. With ``auto`` at 0 its output stage opens and the ``vc`` pin sets ``vc`` (manual
-mode). The tuner and its bias draw no current in manual mode.
++-------------------------------+---------------------+----------------------+-----------------------------+
+| event                         | ph1, ph2            | hold                 | ready                       |
++===============================+=====================+======================+=============================+
+| ``rst_n`` low                 | low at once         | high at once         | low at once                 |
++-------------------------------+---------------------+----------------------+-----------------------------+
+| ``rst_n`` released,           | ph1 from the third  | low from the third   | high 1160 clock edges       |
+| ``auto`` high                 | clock edge          | clock edge           | (60.4 us) after the release |
++-------------------------------+---------------------+----------------------+-----------------------------+
+| ``auto`` falls                | low from the third  | high from the third  | low from the third edge     |
+|                               | edge                | edge                 |                             |
++-------------------------------+---------------------+----------------------+-----------------------------+
+| ``clk`` stops                 | keep their level    | as before            | low once the tuner sees a   |
+|                               |                     |                      | missing phase (0.4 us)      |
++-------------------------------+---------------------+----------------------+-----------------------------+
+| ``clk`` restarts              | run on              | as before            | high 1155 edges later       |
++-------------------------------+---------------------+----------------------+-----------------------------+
+
+In reset ``vc`` is preset to about 1.1 V. While ``hold`` is high, and when either phase stays away
+for about 0.4 us, the tuner keeps ``vc`` at its value. With ``auto`` at 0 its output stage opens and
+the ``vc`` pin sets ``vc`` (manual mode). The tuner and its bias draw no current in manual mode.
 
 .. figure:: datasheet_autotune.png
 
-   ``vc`` from reset in auto mode at the five corners. Made by ``tools/autotune_plot.py`` (``make
-   autotune-plot``) from the last ``signoff run signoff/baycif.toml``, bench ``autotune``
-   (transistors, integrator 1 extracted).
+   ``vc`` in auto mode from power-up at the five corners, clkgen in d_cosim. Made by
+   ``tools/autotune_plot.py`` (``make autotune-plot``) from the clean-clone CI run of
+   ``signoff run signoff/baycif.toml``, bench ``autotune`` (transistors, integrator 1 extracted).
 
-+---------------------------------------------+--------------+--------+---------+--------+---------+--------+
-| figure                                      | limit        | tt     | ss_cold | ss_hot | ff_cold | ff_hot |
-+=============================================+==============+========+=========+========+=========+========+
-| settled ``vc`` (V)                          |              | 0.776  | 0.802   | 1.103  | 0.694   | 0.739  |
-+---------------------------------------------+--------------+--------+---------+--------+---------+--------+
-| cutoff (MHz)                                | 2.037-2.163  | 2.096  | 2.113   | 2.140  | 2.056   | 2.080  |
-+---------------------------------------------+--------------+--------+---------+--------+---------+--------+
-| settling of the cutoff to 1% (us)           | at most 100  | 19     | 39      | 23     | 26      | 17     |
-+---------------------------------------------+--------------+--------+---------+--------+---------+--------+
-| ``vc`` during 20 us of stopped phases (%)   | at most 1    | 0.06   | 0.04    | 0.36   | 0.05    | 0.08   |
-+---------------------------------------------+--------------+--------+---------+--------+---------+--------+
-| ``vc`` during 20 us of ``auto`` at 0 (%)    | at most 1    | 0.21   | 0.16    | 0.07   | 0.28    | 0.26   |
-+---------------------------------------------+--------------+--------+---------+--------+---------+--------+
-| tuner power without its logic (mW)          | at most 0.2  | 0.100  | 0.073   | 0.090  | 0.121   | 0.139  |
-+---------------------------------------------+--------------+--------+---------+--------+---------+--------+
+While the supply comes up the tuner's output runs above the preset, up to 1.42 V at ff_hot, and the
+clamp holds it below 1.5 V. Every figure below comes from the same run, with ``clk`` from a 19.2 MHz
+source with 1 ns edges and clkgen in d_cosim under Icarus. The ``autotune`` bench runs the whole
+filter for 140 us from power-up, reads ``vc`` before the two tones of the tran bench start at
+131 us, and reads the cutoff by AC in manual mode at the settled ``vc``. The ``tuner_faults``
+bench runs the tuner's block with the filter's measured load on ``vc`` (30 pF) and 10 pF on the
+pin, and reads the recovery of the cutoff through the filter's slope at the settled ``vc``.
 
-The table comes from the last ``signoff run signoff/baycif.toml``, benches ``autotune`` and
-``tuner_faults`` (transistors, integrator 1 extracted, the tuner from its schematic). The limits
-of the tuner's power apply at tt. In 30 mismatch samples at tt the tuner's block holds the cutoff
-within -1.69% to +0.95% of 2.1 MHz. A reset presets ``vc``, and the cutoff is back within 1% of its
-final value 4 us to 20 us after it ends. The reference spur at f_sw and f_sw +- 500 kHz, with
-20 uA peak at 500 kHz in, reads -76.6 dBc at ff_cold, the steepest corner.
++---------------------------------------------+-------------+----------+-----------+----------+----------+----------+
+| figure                                      | limit       | tt       | ss_cold   | ss_hot   | ff_cold  | ff_hot   |
++=============================================+=============+==========+===========+==========+==========+==========+
+| settled ``vc`` (V)                          |             | 0.776    | 0.801     | 1.102    | 0.694    | 0.739    |
++---------------------------------------------+-------------+----------+-----------+----------+----------+----------+
+| cutoff (MHz)                                | 2.037-2.163 | 2.096    | 2.110     | 2.139    | 2.056    | 2.080    |
++---------------------------------------------+-------------+----------+-----------+----------+----------+----------+
+| settling of the cutoff to 1% (us)           | at most 100 | 21       | 23        | 27       | 29       | 29       |
++---------------------------------------------+-------------+----------+-----------+----------+----------+----------+
+| ``ready`` after the end of reset (us)       | at most 100 | 60.4     | 60.4      | 60.4     | 60.4     | 60.4     |
++---------------------------------------------+-------------+----------+-----------+----------+----------+----------+
+| ``ready`` after the cutoff settled (us)     | at least 0  | 39       | 37        | 33       | 31       | 32       |
++---------------------------------------------+-------------+----------+-----------+----------+----------+----------+
+| spread of ``vc`` before the tones (%)       | at most 0.1 | 0.007    | 0.005     | 0.028    | 0.005    | 0.013    |
++---------------------------------------------+-------------+----------+-----------+----------+----------+----------+
+| 500 kHz tone in auto mode (dB)              | -1.5 to 0.5 | -0.47    | -0.48     | -0.45    | -0.49    | -0.46    |
++---------------------------------------------+-------------+----------+-----------+----------+----------+----------+
+| 10 MHz tone in auto mode (dB)               | at most -35 | -49.6    | -49.9     | -49.9    | -49.4    | -49.4    |
++---------------------------------------------+-------------+----------+-----------+----------+----------+----------+
+| ``vc`` during 20 us of stopped ``clk`` (%)  | at most 1   | 0.022    | 0.024     | 0.126    | 0.007    | 0.017    |
++---------------------------------------------+-------------+----------+-----------+----------+----------+----------+
+| ``vc`` during 20 us of ``auto`` at 0 (%)    | at most 1   | 0.15     | 0.12      | 0.06     | 0.18     | 0.18     |
++---------------------------------------------+-------------+----------+-----------+----------+----------+----------+
+| recovery after ``clk``, ``auto``, reset (us)| at most 100 | 7, 20, 15| 10, 23, 18| 0, 35, 23| 5, 17, 16| 0, 13, 13|
++---------------------------------------------+-------------+----------+-----------+----------+----------+----------+
+| ``ready`` after each fault's recovery (us)  | at least 0  | 40       | 38        | 25       | 43       | 47       |
++---------------------------------------------+-------------+----------+-----------+----------+----------+----------+
+| tuner power without its logic (mW)          | at most 0.2 | 0.097    | 0.072     | 0.090    | 0.112    | 0.134    |
++---------------------------------------------+-------------+----------+-----------+----------+----------+----------+
+
+The limits of the tuner's power apply at tt. The logic's own power was not simulated. In 30
+mismatch samples at tt the tuner's block holds the cutoff within -2.30% to +1.54% of 2.1 MHz. The
+reference spur at f_sw and f_sw +- 500 kHz, with 20 uA peak at 500 kHz in, reads -76.6 dBc at
+ff_cold, the steepest corner, with the phases from bench sources. The 10 MHz tone is read on the
+run's own time steps, nine to a period at the most, and reads 0.5 dB below the tran bench's at tt.
+
+Logic
+~~~~~
+
+clkgen (``rtl/clkgen.sv``) takes 91 cells of sky130_fd_sc_hd and 1061 um2 of cell area through the
+kit's OpenROAD flow (``make flow``, doc/flow.rst). At the slow view (ss, 100 C, 1.60 V) its worst
+setup slack is 39.57 ns and its worst hold slack 0.64 ns, and at the fast view (ff, -40 C,
+1.95 V) 40.97 ns and 0.16 ns, with a 5% derate, from the same CI run. The flow reports no DRC and
+no antenna violation. Its Icarus testbench and reset test pass with no failed check and no
+unknown output (doc/clkgen.rst).
 
 .. figure:: datasheet_drift.png
 

@@ -462,3 +462,19 @@ against 28 s for the same run with bench phase sources.
 The first cut of clkgen decoded ph1 from state 3 and ph2 from state 1, so the first phase after a
 release was ph2 and ``ready`` rose one clock early. The Icarus bench caught it (24,688 failed
 checks), and ph1 now comes from state 0 and ph2 from state 2.
+
+Start of the PTAT core from a cold supply
+-----------------------------------------
+
+Every earlier tuner run began from an operating point with the supply already up, where the PTAT
+core that sets dV sat in its state. The first ``autotune`` run from power-up held ``vc`` at the
+reset preset for 45 us at tt, because the leakage of one off device was all that started the core,
+and the tuner moves no charge without dV. The cutoff then settled 61 us after the release at tt
+and 68 us at ss_hot, after ``ready``, and at ss_cold it was still 14% low at 91 us. A kick device
+now pulls the core's PMOS gates down while a copy of its NMOS carries no current. With it the
+cutoff settles 21 us (tt), 23 us (ss_cold) and 27 us (ss_hot) after the release.
+
+The same runs read a spread of 0.46% of ``vc`` over 51 us to 91 us at ss_hot against the 0.1% of
+``autotune_limit_cycle``. It was no limit cycle but the loop's slowest mode, about 16 us at the
+10 kHz crossover of ss_hot, still decaying in the window. The run now lasts 140 us and reads the
+window from 91 us to 131 us, before the tones.

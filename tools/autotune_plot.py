@@ -39,7 +39,7 @@ def main():
         axes.plot(time * 1e6, vc, label=corner, linewidth=1)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("vc (V)")
-    axes.set_title("vc from reset in auto mode, reset released at 2 us (transistors)")
+    axes.set_title("vc in auto mode from power-up, reset released at 6 us (transistors)", fontsize=10)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

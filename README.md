@@ -68,34 +68,51 @@ temperature (doc/records.rst), so a product holds it with an automatic tuner.
 
 ### Auto mode
 
-The tuner's rows come from the same sign-off run, with the tuner from its schematic. The
-`tuner` bench runs the tuner's block with the filter's measured load on `vc` (30 pF) and reads
-the filter's cutoff at the `vc` that the block settles to. The `autotune`, `tuner_faults` and
-`spur` benches run the whole filter with its phases from 19.2 MHz divided by four.
+The tuner's rows come from the same sign-off run, with the tuner from its schematic and clkgen
+(rtl/clkgen.sv) in d_cosim under Icarus, driven by a 19.2 MHz `clk` with 1 ns edges. The
+`autotune` bench runs the whole filter for 140 us from power-up, from `clk` and `rst_n` alone, with
+`auto` tied high. It reads the settled `vc`, `ready`, and the two tones of the tran bench applied
+after the tuner has settled, then the cutoff by AC in manual mode at the settled `vc`. The `tuner`
+bench runs the tuner's block with the filter's measured load on `vc` (30 pF) and reads the
+filter's cutoff at the `vc` that the block settles to. The `tuner_faults` bench runs the same
+block with clkgen through a stopped `clk`, `auto` toggled and a reset. The `spur` bench still
+drives the phases from bench sources.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| cutoff in auto mode, whole filter, against 2.1 MHz | within 3% | +0.18% | +0.60% | +1.89% | -2.11% | -0.94% |
+| cutoff in auto mode, whole filter, against 2.1 MHz | within 3% | +0.17% | +0.50% | +1.84% | -2.10% | -0.97% |
 | cutoff from the tuner's block, against 2.1 MHz | within 3% | -0.15% | +0.48% | +1.78% | -2.03% | -0.94% |
-| the same in 30 mismatch samples | within 3% each | -1.69% to +0.95%, sigma 0.71% | | | | |
-| settling of the cutoff to 1% after reset | at most 100 us | 19 us | 39 us | 23 us | 26 us | 17 us |
-| spread of vc over the last 40 us | at most 0.1% | 0.002% | 0.000% | 0.012% | 0.004% | 0.009% |
+| the same in 30 mismatch samples | within 3% each | -2.30% to +1.54%, sigma 0.82% | | | | |
+| settling of the cutoff to 1% after reset | at most 100 us | 21 us | 23 us | 27 us | 29 us | 29 us |
+| `ready` after the end of reset | at most 100 us | 60.4 us | 60.4 us | 60.4 us | 60.4 us | 60.4 us |
+| `ready` after the cutoff has settled | at least 0 us | 39 us | 37 us | 33 us | 31 us | 32 us |
+| spread of vc over 40 us before the tones | at most 0.1% | 0.007% | 0.005% | 0.028% | 0.005% | 0.013% |
+| 500 kHz tone in auto mode, against DC | -1.5 dB to 0.5 dB | -0.47 dB | -0.48 dB | -0.45 dB | -0.49 dB | -0.46 dB |
+| 10 MHz tone in auto mode, against DC | at most -35 dB | -49.6 dB | -49.9 dB | -49.9 dB | -49.4 dB | -49.4 dB |
 | charge per phase against C_s*dV | within 0.1% | | 0.29% (missed) | 0.085% | | |
 | loop margin, an estimate | at least 45 deg | | | 81 deg | 54 deg | |
 | input noise added by the tuner, an estimate | at most 1 nA rms | 0.0005 nA | 0.0002 nA | 0.0004 nA | 0.0013 nA | 0.0006 nA |
 | reference spur at f_sw and f_sw +- 500 kHz | at most -60 dBc | | | | -76.6 dBc | |
-| vc during 20 us of stopped phases | within 1% | 0.06% | 0.04% | 0.36% | 0.05% | 0.08% |
-| vc during 20 us of `auto` at 0 | within 1% | 0.21% | 0.16% | 0.07% | 0.28% | 0.26% |
-| recovery after stopped phases, `auto` toggled, reset | at most 100 us | 0, 27, 16 us | 0, 8, 4 us | 0, 5, 20 us | 4, 18, 16 us | 0, 6, 13 us |
+| vc during 20 us of stopped `clk` | within 1% | 0.02% | 0.02% | 0.13% | 0.01% | 0.02% |
+| vc during 20 us of `auto` at 0 | within 1% | 0.15% | 0.12% | 0.06% | 0.18% | 0.18% |
+| recovery after stopped `clk`, `auto` toggled, reset | at most 100 us | 7, 20, 15 us | 10, 23, 18 us | 0, 35, 23 us | 5, 17, 16 us | 0, 13, 13 us |
+| faults during which `ready` stayed high | none | 0 | 0 | 0 | 0 | 0 |
+| `ready` after each fault, and after its recovery | at most 100 us, at least 0 us | 60.4 us, 40 us | 60.4 us, 38 us | 60.4 us, 25 us | 60.4 us, 43 us | 60.4 us, 47 us |
 | power in auto mode | at most 1.5 mW | 1.37 mW | | | | |
-| tuner's power, without its logic | at most 0.2 mW | 0.100 mW | | | | |
+| tuner's power, without its logic | at most 0.2 mW | 0.097 mW | | | | |
+| clkgen's Icarus bench and reset test | no failed check, no unknown output | 0, 0 | | | | |
+| clkgen through the OpenROAD flow | no violation, no negative slack | 0 DRC, 0 antenna; setup 39.57 ns, hold 0.64 ns (slow); 40.97 ns, 0.16 ns (fast) | | | | |
 
 The charge per phase is missed at ss_cold (doc/failures.rst, "Charge per cycle at ss_cold") and
 stays in `signoff/pending`. A reset presets `vc`, so only the recovery after it is a row. The noise
 estimate is small because the balanced filter rejects `vc` at zero signal; at full scale the
 tuner's `vc` noise from 1 kHz to 2.1 MHz modulates the signal at -69 dBc at ff_cold and -77 dBc to
 -78 dBc at the other corners. Over temperature at tt the tuner holds the cutoff within 0.2%, where
-a fixed `vc` moves it by +12% and -12% (doc/drift.rst, `make drift`).
+a fixed `vc` moves it by +12% and -12% (doc/drift.rst, `make drift`). That run drove the phases
+from bench sources, before clkgen and the start-up of the PTAT core, and was not repeated since.
+The budget gives the tuner and its logic 0.2 mW together, and the row reads the tuner alone,
+because the logic's power was not simulated. The faults of use run on the tuner's block, not the
+whole filter, to keep CI within 30 minutes (doc/design_review.rst, AR-7).
 
 Outside CI, `make crossings` runs the shortest benches at the crossings of the ranges
 (doc/crossings.rst), with integrator 1 extracted. The last run missed `full_scale_triode` at five
@@ -222,7 +239,7 @@ gate are off, its reservoirs leave `vcm`, and the `vc` pin sets `vc` as before.
 | integrator 1, drawn: core, CMFB, own copy, half copy, capacitors | spice/integrator1.spice | vdd vss vc xp xn gp gn cmo cmi lp ln hp hn vcm nbias pbias | 161 uA |
 | tuner, on in auto mode | spice/tuner.spice | vdd vss vcm nbias pbias ph1 ph2 hold rst_n auto vc missing | 47 uA in auto mode, 0.03 uA in manual mode |
 | top, with the 21 uA output divider | spice/baycif.spice | vdd vss inp inn outp outn vc auto rst_n ph1 ph2 hold missing |
-| clkgen, 96 cells of sky130_fd_sc_hd, 1075 um2 | rtl/clkgen.sv | clk rst_n auto missing ph1 ph2 hold ready | not simulated | 706 uA |
+| clkgen, 91 cells of sky130_fd_sc_hd, 1061 um2 | rtl/clkgen.sv | clk rst_n auto missing ph1 ph2 hold ready | not simulated | 706 uA |
 
 The top level `baycif` joins the loops of `baycif_loops`, which brings the core loops (the
 integrating nodes to `gkp/gkn`) and the CMFB wires (`mko` to `mki`) out to ports for the loop
@@ -603,10 +620,10 @@ GDS, ODB and netlist are built under build/ and never committed.
 Every command that simulates draws integrator 1 first when build/gds/integrator1.gds is missing or
 older than the layout scripts, so `make sim` works on a fresh clone.
 
-`.ci/run` installs what it uses and calls `make test`. The whole of it took 27 min 24 s on 8 cores
-in its last run on a clean clone, with an empty HOME. The whole-filter transients of the tuner with
-its clock (`autotune`, `tuner_faults`, `spur`) and the 30 samples of the tuner's block take most
-of it.
+`.ci/run` installs what it uses and calls `make test`. The whole of it took 26 min 35 s on 8 cores
+in its last run on a clean clone, with an empty HOME. The whole-filter transients of the tuner
+(`autotune` with clkgen, `spur`), the faults of use with clkgen and the 30 samples of the tuner's
+block take most of it.
 
 ## Files
 
