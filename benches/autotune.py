@@ -20,13 +20,6 @@ SETTLE_BAND = 0.01
 SLOPE_SCALE = 0.01
 
 
-def edge(time, wave, level, rising=True):
-    """First crossing of the level in the given direction, or None."""
-    above = wave > level
-    changes = np.nonzero((above[1:] != above[:-1]) & (above[1:] == rising))[0]
-    return None if len(changes) == 0 else float(time[changes[0] + 1])
-
-
 def limit_cycle_pct(time, vc, end, final):
     """Spread of the 2 us averages over the span before end, over the final value."""
     starts = np.arange(end - CYCLE_SPAN_S, end - 1e-12, CYCLE_WINDOW_S)
@@ -61,10 +54,10 @@ def main(directory):
         raise measure.MeasureError(f"the run ends at {time[-1] * 1e6:.1f} us, short of {TONES_S[1] * 1e6:.0f} us")
 
     # reset, ready and the settled vc
-    release = edge(time, reset, supply / 2)
+    release = measure.crossing(time, reset, supply / 2, time[0])
     if release is None:
         raise measure.MeasureError("the end of reset was not found")
-    ready_at = edge(time, ready, supply / 2)
+    ready_at = measure.crossing(time, ready, supply / 2, time[0])
     ready_us = math.inf if ready_at is None else (ready_at - release) * 1e6
     settled = measure.window_mean(time, vc, SETTLED_TO_S - LAST_S, SETTLED_TO_S)
     settle = measure.settle_time(time, vc, release, SETTLED_TO_S, settled, SETTLE_BAND)

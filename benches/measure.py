@@ -291,6 +291,14 @@ def window_extremes(time, signal, start, stop):
     return float(window_signal.min()), float(window_signal.max())
 
 
+def crossing(time, signal, level, after, rising=True):
+    """First time after the given one at which the signal crosses the level in one direction, or None."""
+    above = np.real(signal) > level
+    later = np.asarray(time) > after
+    changes = np.nonzero(later[1:] & (above[1:] != above[:-1]) & (above[1:] == rising))[0]
+    return None if len(changes) == 0 else float(time[changes[0] + 1])
+
+
 def settle_time(time, signal, start, stop, final, band):
     """Time after start until the signal stays within a relative band of final, up to stop.
 

@@ -39,14 +39,6 @@ def fault_instants():
     return "\n".join(lines + [".csparam run_time={run_time}"]) + "\n"
 
 
-def edge_after(time, wave, level, start, rising):
-    """First crossing of the level after start, or None."""
-    above = wave > level
-    after = time > start
-    changes = np.nonzero(after[1:] & (above[1:] != above[:-1]) & (above[1:] == rising))[0]
-    return None if len(changes) == 0 else time[changes[0] + 1]
-
-
 def fault_figures(time, vc, ready, slope, supply):
     """Hold and recovery of vc, and ready, for each fault."""
     half = supply / 2
@@ -58,8 +50,8 @@ def fault_figures(time, vc, ready, slope, supply):
         hold = max(abs(low - before), abs(high - before)) / before
         final = measure.window_mean(time, vc, stop - BEFORE_S, stop)
         recover = measure.settle_time(time, vc, end, stop, final, band)
-        fell = edge_after(time, ready, half, start - CLOCK_S, rising=False)
-        rose = edge_after(time, ready, half, end, rising=True)
+        fell = measure.crossing(time, ready, half, start - CLOCK_S, rising=False)
+        rose = measure.crossing(time, ready, half, end)
         results[name] = {
             "hold_pct": 100 * hold,
             "recover_us": recover * 1e6,
@@ -98,7 +90,7 @@ def main(directory):
 
     # first acquisition and ready
     settled = measure.window_mean(time, vc, CLOCK_STOP_S - BEFORE_S, CLOCK_STOP_S)
-    first_ready = edge_after(time, ready, supply / 2, RELEASE_S, rising=True)
+    first_ready = measure.crossing(time, ready, supply / 2, RELEASE_S)
     if first_ready is None or first_ready > CLOCK_STOP_S:
         raise measure.MeasureError("ready did not rise before the first fault")
 

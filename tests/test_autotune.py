@@ -39,13 +39,13 @@ def test_settle_time_needs_samples_in_its_window():
         measure.settle_time(time, wave, 200e-6, 300e-6, 0.8, 0.01)
 
 
-def test_edges_are_found_in_their_direction():
+def test_crossings_are_found_in_their_direction():
     time = np.arange(0, 10e-6, 10e-9)
     wave = np.where((time > 2e-6) & (time < 5e-6), 1.8, 0.0)
-    assert autotune.edge(time, wave, 0.9) == pytest.approx(2e-6, abs=20e-9)
-    assert autotune.edge(time, wave, 0.9, rising=False) == pytest.approx(5e-6, abs=20e-9)
-    assert tuner_faults.edge_after(time, wave, 0.9, 3e-6, rising=True) is None
-    assert autotune.edge(time, np.zeros_like(time), 0.9) is None
+    assert measure.crossing(time, wave, 0.9, 0) == pytest.approx(2e-6, abs=20e-9)
+    assert measure.crossing(time, wave, 0.9, 0, rising=False) == pytest.approx(5e-6, abs=20e-9)
+    assert measure.crossing(time, wave, 0.9, 3e-6) is None
+    assert measure.crossing(time, np.zeros_like(time), 0.9, 0) is None
 
 
 def test_limit_cycle_of_a_ripple_that_averages_out():
