@@ -7,21 +7,14 @@ SIM_RUN := build/signoff/baycif.sim.tune/spec/tune/tt
 
 include mk/gmid.mk
 
-.PHONY: all sim rtl layout layout-plot test pytest signoff crossings offset-corners records drift autotune-plot datasheet flow clean
+.PHONY: all sim layout layout-plot test pytest signoff crossings offset-corners records drift autotune-plot datasheet flow clean
 
 all: gmid sim
 
 # tuned response at tt
-sim: layout rtl
+sim: layout
 	$(SIGNOFF) sim signoff/baycif.toml tune --corner tt
 	$(PYTHON) tools/plot_response.py $(SIM_RUN)/response.txt doc/response.png
-
-# clkgen compiled for d_cosim
-rtl: build/rtl/clkgen.vvp
-
-build/rtl/clkgen.vvp: rtl/clkgen.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -o $@ rtl/clkgen.sv
 
 # drawn integrator 1, built and never committed
 layout: build/gds/integrator1.gds
@@ -36,7 +29,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
-signoff: layout rtl
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \
 	  $(SIGNOFF) run $$config; \

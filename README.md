@@ -604,7 +604,6 @@ GDS, ODB and netlist are built under build/ and never committed.
 | command | what it does |
 |---|---|
 | `make sim` | tunes the filter at tt, prints the tuning figures and writes doc/response.png |
-| `make rtl` | compiles rtl/clkgen.sv with Icarus into build/rtl/clkgen.vvp |
 | `make flow` | takes clkgen through the OpenROAD flow into build/flow/ and prints its violations, slack, area and cell count |
 | `make layout` | draws integrator 1 into build/gds/integrator1.gds |
 | `make layout-plot` | draws it and writes doc/layout.png |
