@@ -72,6 +72,8 @@ Operating conditions
 | mixer output capacitance             | 0.5 pF across the pins and 1 pF from each pin to  |
 |                                      | ground                                            |
 +--------------------------------------+---------------------------------------------------+
+| mixer steady common-mode current     | none                                              |
++--------------------------------------+---------------------------------------------------+
 | ADC load                             | 1 pF per side, capacitive                         |
 +--------------------------------------+---------------------------------------------------+
 | control voltage                      | 0.5 V to 1.4 V, from a source of 10 kOhm          |
@@ -93,10 +95,11 @@ more capacitance lowers the first integrator's unity-gain frequency, so either o
 ripple and the cutoff. The tuning of ``vc`` takes up a shift of the cutoff but not of the ripple.
 
 The filter sets the common mode of its inputs with the CMFB of integrator 1, so the mixer's
-outputs must be current sources that follow that level. The CMFB trims a common-mode current from
-the mixer, and the ``cm_pulse_recovery`` row shows a 10 uA common-mode pulse of 2 us recovered at
-every corner. A steady common-mode current from the mixer has not been characterised. The input
-and output common mode at each corner are in the operating-point table.
+outputs must be current sources that follow that level. The CMFB takes up a brief common-mode current
+from the mixer: the ``cm_pulse_recovery`` row shows a 10 uA common-mode pulse of 2 us recovered at
+every corner. The mixer must deliver no steady common-mode current, because a steady current drawn
+from both inputs lowers their common mode and fails the ripple row at ss_hot. The input and output
+common mode at each corner are in the operating-point table.
 
 Output and load
 ---------------
@@ -169,6 +172,10 @@ capacitors and the reference clock. Its clock generator, clkgen, makes the two p
 high, run ``clk``, and release ``rst_n`` once the supply is up. Leave the ``vc`` pin open, with at
 most 10 pF on it. ``ready`` tells you when the cutoff has settled.
 
+The specification's rows hold in manual mode at the tuned ``vc``. In auto mode the cutoff lies
+within 3% of 2.1 MHz, and at ff_cold, where it settles about 2% low, the ripple to 1.92 MHz
+exceeds 1.5 dB.
+
 +-------------------------------+---------------------+----------------------+-----------------------------+
 | event                         | ph1, ph2            | hold                 | ready                       |
 +===============================+=====================+======================+=============================+
@@ -181,14 +188,18 @@ most 10 pF on it. ``ready`` tells you when the cutoff has settled.
 |                               | edge                | edge                 |                             |
 +-------------------------------+---------------------+----------------------+-----------------------------+
 | ``clk`` stops                 | keep their level    | as before            | low once the tuner sees a   |
-|                               |                     |                      | missing phase (0.4 us)      |
+|                               |                     |                      | missing phase, after a few  |
+|                               |                     |                      | tenths of a microsecond, a  |
+|                               |                     |                      | time that varies with       |
+|                               |                     |                      | process and temperature     |
 +-------------------------------+---------------------+----------------------+-----------------------------+
 | ``clk`` restarts              | run on              | as before            | high 1155 edges later       |
 +-------------------------------+---------------------+----------------------+-----------------------------+
 
-In reset ``vc`` is preset to about 1.1 V. While ``hold`` is high, and when either phase stays away
-for about 0.4 us, the tuner keeps ``vc`` at its value. With ``auto`` at 0 its output stage opens and
-the ``vc`` pin sets ``vc`` (manual mode). The tuner and its bias draw no current in manual mode.
+In reset ``vc`` is preset to about 1.1 V. While ``hold`` is high, and once the tuner sees a phase
+missing, after a few tenths of a microsecond, a time that varies with process and temperature, it
+keeps ``vc`` at its value. With ``auto`` at 0 its output stage opens and the ``vc`` pin sets ``vc``
+(manual mode). The tuner and its bias draw no current in manual mode.
 
 .. figure:: datasheet_autotune.png
 

@@ -388,10 +388,11 @@ is described in the README. The figures below come from ``signoff sim signoff/ba
    * - AR-2
      - Whenever the phases stop, the master's current winds the loop to its floor.
      - serious
-     - ``hold``, and two timers that see a missing ph1 or ph2 after about 0.4 us, steer the
-       master to a dump node and park the integrator. Reset makes the integrator follow the
-       1.1 V tap. Clamps sit on the 0.5 V and 1.5 V taps of the ladder at tt, 14% lower at
-       ss_hot. A reset presets vc by design, so only the recovery after it is a row. clkgen
+     - ``hold``, and two timers that see a missing ph1 or ph2 after a few tenths of a
+       microsecond, a time that varies with process and temperature, steer the master to a dump
+       node and park the integrator. Reset makes the integrator follow the 1.1 V tap. Clamps
+       sit on the 0.5 V and 1.5 V taps of the ladder at tt, 14% lower at ss_hot. A reset
+       presets vc by design, so only the recovery after it is a row. clkgen
        holds ``hold`` high in reset and while ``auto`` is 0, and clears ``ready`` at once when
        the tuner raises ``missing``, so ``ready`` falls with each of the three causes and rises
        again only after its count of 1152 clocks.

@@ -368,8 +368,9 @@ Tuner: missing clock seen between pulses
 
 With two detectors of 0.26 us nominal, ff_cold's cutoff rose by 14%, because the faster
 capacitor charge tripped a detector in the 156 ns between pulses of one phase, which stopped the
-loop for part of every cycle (``tuner`` bench). Each detector now takes about 0.4 us, and
-ff_cold's cutoff read +0.07% again.
+loop for part of every cycle (``tuner`` bench). Each detector now takes a few tenths of a
+microsecond, a time that varies with process and temperature, and ff_cold's cutoff read +0.07%
+again.
 
 Tuner: cutoff drift over temperature
 ------------------------------------

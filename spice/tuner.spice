@@ -32,7 +32,8 @@ xinv_ph1_n ph1b ph1 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.9
 xinv_ph2_p ph2b ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
 xinv_ph2_n ph2b ph2 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 
-* missing clock: each phase empties a small capacitor that a 0.25 uA source fills in about 0.4 us
+* missing clock: each phase empties a small capacitor that a 0.25 uA source fills in a few tenths
+* of a microsecond, a time that varies with process and temperature.
 * The time must stay above the 156 ns between pulses of one phase, and short, because the loop
 * amplifier slews vc for as long as the clock is missing and not yet seen. One capacitor for each
 * phase, so that a clock stopped in either phase is seen.

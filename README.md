@@ -50,8 +50,8 @@ to 2.1 MHz first. The datasheet holds every row against its limit at each corner
 The offset at tt comes from the sign-off run, and at the other corners from `make offset-corners`
 (doc/offset_corners.rst). The noise and the power are the specification's at tt. The last figure
 comes from `signoff run signoff/integrator1.toml`. Every row of the specification is met at the
-five corners. Five of the project's rows are not, and `signoff/pending` lists them, so the last
-run of `signoff/baycif.toml` reads SIGNOFF OPEN:
+five corners, in manual mode at the tuned `vc`. Five of the project's rows are not, and
+`signoff/pending` lists them, so the last run of `signoff/baycif.toml` reads SIGNOFF OPEN:
 
 - the least slope of the cutoff over `vc`, because below about 0.62 V the triode devices are off
   at tt, ss_cold and ff_cold, and the resistors beside them set a flat floor;
@@ -67,6 +67,10 @@ doc/failures.rst gives the analysis and the attempts. At a fixed `vc` the cutoff
 temperature (doc/records.rst), so a product holds it with an automatic tuner.
 
 ### Auto mode
+
+The specification's rows hold in manual mode at the tuned `vc`. In auto mode the cutoff lies
+within 3% of 2.1 MHz, and at ff_cold, where it settles about 2% low, the ripple to 1.92 MHz
+exceeds 1.5 dB.
 
 The tuner's rows come from the same sign-off run, with the tuner from its schematic and clkgen
 (rtl/clkgen.sv) in d_cosim under Icarus, driven by a 19.2 MHz `clk` with 1 ns edges. The
@@ -201,7 +205,8 @@ compares the two summing nodes drives `vc` through a ripple filter of 12 kOhm of
                    │
  Miller integrator ──► ripple filter ──► output gate (auto) ──► vc
    │ preset to 1.1 V in reset, clamps 0.5 V and 1.5 V
- hold pin, missing ph1 or ph2 for 0.4 us ──► master to a dump node, integrator parked
+ hold pin, or ph1 or ph2 missing ──► master to a dump node, integrator parked
+   (seen after a few tenths of a microsecond, a time that varies with process and temperature)
 ```
 
 The loop settles where the cycle averages of the two summing nodes are equal. Each ph2 leaves a
@@ -220,11 +225,12 @@ comes from an LVT device on `vc`, so its current grows as the square of the trio
 overdrive. The tuning curve is steepest where those devices are just on, and the scheduled tail
 keeps the loop's crossover within 10 kHz (ss_hot) to 44 kHz (ff_cold) instead of a spread of 20:1.
 
-`hold`, and a missing phase that one of two small timers sees after about 0.4 us, steer the
-master's current to a dump node and park the integrator's output branch on its diode, so `vc`
-keeps its value and restarts without a step. In reset the integrator follows the 1.1 V tap of a
-1 uA res_high_po ladder with `vint` as its feedback, which presets `vc`. Source followers on the
-ladder's 0.5 V and 1.5 V taps clamp the integrator's output. The taps fall by about 14% at ss_hot,
+`hold`, and a missing phase, which one of two small timers sees after a few tenths of a
+microsecond, a time that varies with process and temperature, steer the master's current to a
+dump node and park the integrator's output branch on its diode, so `vc` keeps its value and
+restarts without a step. In reset the integrator follows the 1.1 V tap of a 1 uA res_high_po
+ladder with `vint` as its feedback, which presets `vc`. Source followers on the ladder's 0.5 V and
+1.5 V taps clamp the integrator's output. The taps fall by about 14% at ss_hot,
 where the tuner locks near 1.1 V. With `auto` at 0 the tuner's bias, its PTAT core and its output
 gate are off, its reservoirs leave `vcm`, and the `vc` pin sets `vc` as before.
 
@@ -267,7 +273,7 @@ brings out as ports.
 |---|---|---|---|
 | ph1, ph2 | clkgen | tuner | non-overlapping phases at 4.8 MHz, each high for one clock period with one period of dead time between them |
 | hold | clkgen | tuner | high in reset and while `auto` is 0: the tuner keeps `vc` at its value |
-| missing | tuner | clkgen | high when ph1 or ph2 has been away for about 0.4 us; clears `ready` at once |
+| missing | tuner | clkgen | rises when ph1 or ph2 goes missing, after a few tenths of a microsecond, a time that varies with process and temperature; clears `ready` at once |
 
 In auto mode you tie `auto` high, run `clk` and release `rst_n` once the supply is up. clkgen
 starts the phases on the third clock edge after the release, and `ready` rises 60.4 us after it.
@@ -277,7 +283,7 @@ starts the phases on the third clock edge after the release, and `ready` rises 6
 | `rst_n` low | low at once | high at once | low at once |
 | `rst_n` released, `auto` high | ph1 from the third edge | low from the third edge | high 1160 edges after the release |
 | `auto` falls | low from the third edge | high from the third edge | low from the third edge |
-| `clk` stops | hold their level | as before | low once `missing` rises, after about 0.4 us |
+| `clk` stops | hold their level | as before | low once `missing` rises, after a few tenths of a microsecond, a time that varies with process and temperature |
 | `clk` restarts | run on | as before | high 1155 edges after `missing` falls |
 
 In manual mode (`auto` at 0) the tuner is off and the `vc` pin sets `vc`. Every testbench of the
@@ -287,9 +293,9 @@ testbenches run clkgen in d_cosim under Icarus, with `clk` from a 19.2 MHz sourc
 and its outputs through 500 Ohm. The `spur` testbench still drives the phases from bench sources.
 
 The inputs are integrating nodes, so the mixer's output resistance and capacitance count in
-integrator 1. The filter is designed for a current output of at least 400 kOhm differential, with
-0.5 pF across the pins and 1 pF from each pin to ground. The ADC is expected to load each output
-with about 1 pF.
+integrator 1. The filter is designed for a current output of at least 400 kOhm differential with
+no steady common-mode current, with 0.5 pF across the pins and 1 pF from each pin to ground. The
+ADC is expected to load each output with about 1 pF.
 
 ## Layout
 
