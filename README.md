@@ -625,7 +625,7 @@ GDS, ODB and netlist are built under build/ and never committed.
 Every command that simulates draws integrator 1 first when build/gds/integrator1.gds is missing or
 older than the layout scripts, so `make sim` works on a fresh clone.
 
-`.ci/run` installs what it uses and calls `make test`. The whole of it took 24 min 40 s on 8 cores
+`.ci/run` installs what it uses and calls `make test`. The whole of it took 26 min 20 s on 8 cores
 in its last run on a clean clone, with an empty HOME. The whole-filter transients of the tuner
 (`autotune` with clkgen, `spur`), the faults of use with clkgen and the 30 samples of the tuner's
 block take most of it.
