@@ -95,11 +95,11 @@ more capacitance lowers the first integrator's unity-gain frequency, so either o
 ripple and the cutoff. The tuning of ``vc`` takes up a shift of the cutoff but not of the ripple.
 
 The filter sets the common mode of its inputs with the CMFB of integrator 1, so the mixer's
-outputs must be current sources that follow that level. The CMFB takes up a brief common-mode current
-from the mixer: the ``cm_pulse_recovery`` row shows a 10 uA common-mode pulse of 2 us recovered at
-every corner. The mixer must deliver no steady common-mode current, because a steady current drawn
-from both inputs lowers their common mode and fails the ripple row at ss_hot. The input and output
-common mode at each corner are in the operating-point table.
+outputs must be current sources that follow that level. The CMFB takes up a brief common-mode
+current from the mixer: the ``cm_pulse_recovery`` row shows a 10 uA common-mode pulse of 2 us
+recovered at every corner. The mixer must deliver no steady common-mode current, because a steady
+current drawn from both inputs lowers their common mode and fails the ripple row at ss_hot. The
+input and output common mode at each corner are in the operating-point table.
 
 Output and load
 ---------------

@@ -392,10 +392,10 @@ is described in the README. The figures below come from ``signoff sim signoff/ba
        microsecond, a time that varies with process and temperature, steer the master to a dump
        node and park the integrator. Reset makes the integrator follow the 1.1 V tap. Clamps
        sit on the 0.5 V and 1.5 V taps of the ladder at tt, 14% lower at ss_hot. A reset
-       presets vc by design, so only the recovery after it is a row. clkgen
-       holds ``hold`` high in reset and while ``auto`` is 0, and clears ``ready`` at once when
-       the tuner raises ``missing``, so ``ready`` falls with each of the three causes and rises
-       again only after its count of 1152 clocks.
+       presets vc by design, so only the recovery after it is a row. clkgen holds ``hold`` high
+       in reset and while ``auto`` is 0, and clears ``ready`` at once when the tuner raises
+       ``missing``, so ``ready`` falls with each of the three causes and rises again only after
+       its count of 1152 clocks.
      - ``tuner_faults`` bench with clkgen in d_cosim (the tuner with the filter's load on vc),
        rows ``fault_clock_hold``, ``fault_clock_recovery``, ``fault_auto_hold``,
        ``fault_auto_recovery``, ``fault_reset_recovery``, ``fault_ready_falls``,

@@ -230,9 +230,9 @@ microsecond, a time that varies with process and temperature, steer the master's
 dump node and park the integrator's output branch on its diode, so `vc` keeps its value and
 restarts without a step. In reset the integrator follows the 1.1 V tap of a 1 uA res_high_po
 ladder with `vint` as its feedback, which presets `vc`. Source followers on the ladder's 0.5 V and
-1.5 V taps clamp the integrator's output. The taps fall by about 14% at ss_hot,
-where the tuner locks near 1.1 V. With `auto` at 0 the tuner's bias, its PTAT core and its output
-gate are off, its reservoirs leave `vcm`, and the `vc` pin sets `vc` as before.
+1.5 V taps clamp the integrator's output. The taps fall by about 14% at ss_hot, where the tuner
+locks near 1.1 V. With `auto` at 0 the tuner's bias, its PTAT core and its output gate are off,
+its reservoirs leave `vcm`, and the `vc` pin sets `vc` as before.
 
 | block | file | ports | supply current at tt |
 |---|---|---|---|
